@@ -1,0 +1,44 @@
+// Power-up offset search of the column comparator, one trim bit per clock.
+`timescale 1ns / 1ps
+
+module cal_sar (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       dout,
+    output logic [5:0] trim,
+    output logic       round,
+    output logic       cal,
+    output logic       cal_done
+);
+
+    // SEARCH STATE
+    logic       waiting;
+    logic [2:0] bit_index;
+
+    // A set bit is kept while DOUT stays high, because a higher code moves the
+    // comparator towards DOUT low. The rounding unit adds half an LSB towards
+    // DOUT high during the search, so the kept code rounds instead of truncating.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            trim      <= 6'b100000;
+            round     <= 1'b1;
+            cal       <= 1'b1;
+            cal_done  <= 1'b0;
+            waiting   <= 1'b1;
+            bit_index <= 3'd5;
+        end else if (waiting) begin
+            waiting <= 1'b0;
+        end else if (!cal_done) begin
+            trim[bit_index] <= dout;
+            if (bit_index == 3'd0) begin
+                round    <= 1'b0;
+                cal      <= 1'b0;
+                cal_done <= 1'b1;
+            end else begin
+                trim[bit_index - 3'd1] <= 1'b1;
+                bit_index <= bit_index - 3'd1;
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,111 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure.noise import (BOLTZMANN, MeasureError, cds_transfer, cds_variance, device_spectra, group, ktc, read_raw,
+                           total_mv, variance)
+
+FREQUENCY = np.logspace(0, 11, 2201)
+
+
+def raw_text(vectors, points):
+    names = list(vectors)
+    lines = ["Title: probe", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names) + 1}", f"No. Points: {points}", "Variables:", "\t0\tfrequency\tfrequency"]
+    lines += [f"\t{index + 1}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        lines.append(f" {point}\t{point + 1.0:e}")
+        lines += [f"\t{vectors[name][point]:e}" for name in names]
+    return "\n".join(lines) + "\n"
+
+
+def test_rc_thermal_noise_integrates_to_ktc():
+    resistance, capacitance, kelvin = 20e3, 200e-15, 358.15
+    corner = 1 / (2 * math.pi * resistance * capacitance)
+    power = 4 * BOLTZMANN * kelvin * resistance / (1 + (FREQUENCY / corner) ** 2)
+    assert variance(FREQUENCY, power) == pytest.approx(ktc(capacitance, kelvin), rel=0.01)
+
+
+def test_cds_doubles_white_noise_and_cancels_slow_noise():
+    corner = 50e6
+    power = 1e-15 / (1 + (FREQUENCY / corner) ** 2)
+    once = variance(FREQUENCY, power)
+    twice = cds_variance(FREQUENCY, power, 2e-6)
+    assert twice == pytest.approx(2 * once, rel=0.02)
+    drift = 1e-10 / FREQUENCY ** 2 * (FREQUENCY < 1e3)
+    assert cds_variance(FREQUENCY, drift, 2e-6) < 1e-3 * variance(FREQUENCY, drift)
+
+
+def test_cds_of_integrated_white_current_grows_with_the_delay():
+    # White current into a capacitor: the difference of two samples T apart has variance S*T/(2*C**2).
+    density, capacitance = 4e-30, 12e-15
+    power = density / (2 * math.pi * FREQUENCY * capacitance) ** 2
+    for delay in (1e-6, 2e-6):
+        assert cds_variance(FREQUENCY, power, delay) == pytest.approx(density * delay / (2 * capacitance ** 2), rel=0.03)
+
+
+def test_cds_transfer_zeros_and_peaks():
+    assert cds_transfer(np.array([0.25e6]), 2e-6)[0] == pytest.approx(4.0)
+    assert cds_transfer(np.array([0.5e6]), 2e-6)[0] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_integration_starts_at_low_limit():
+    power = np.where(FREQUENCY < 10, 1.0, 0.0)
+    assert variance(FREQUENCY, power, low=1.0) == pytest.approx(9.0, rel=0.02)
+    assert variance(FREQUENCY, power, low=5.0) == pytest.approx(5.0, rel=0.05)
+
+
+def test_total_is_root_sum_square():
+    assert total_mv({"a": (0.3e-3) ** 2, "b": (0.4e-3) ** 2}) == pytest.approx(0.5)
+    assert total_mv({"b": (0.4e-3) ** 2, "a": (0.3e-3) ** 2}) == pytest.approx(0.5)
+
+
+def test_bad_totals_fail():
+    with pytest.raises(MeasureError):
+        total_mv({})
+    with pytest.raises(MeasureError):
+        total_mv({"a": -1e-9})
+    with pytest.raises(MeasureError):
+        total_mv({"a": float("nan")})
+
+
+def test_raw_round_trip_and_grouping():
+    vectors = {
+        "onoise.m.xpix.xctia.xm1.msky130_fd_pr__nfet_01v8": np.full(3, 3e-9),
+        "onoise.m.xpix.xctia.xm1.msky130_fd_pr__nfet_01v8.id": np.full(3, 2e-9),
+        "onoise.m.xpix.xbuf.xm2.msky130_fd_pr__pfet_01v8_lvt": np.full(3, 4e-9),
+        "onoise_rshunt": np.full(3, 1e-9),
+        "onoise_rshunt_thermal": np.full(3, 1e-9),
+        "onoise_spectrum": np.full(3, 9e-9),
+    }
+    read = read_raw(raw_text(vectors, 3))
+    assert read["onoise_rshunt"] == pytest.approx([1e-9] * 3)
+    spectra = device_spectra(read)
+    assert sorted(spectra) == ["rshunt", "xpix.xbuf.xm2", "xpix.xctia.xm1"]
+    sums = group(spectra, {"ctia": r"xpix\.xctia\..*", "buffer": r"xpix\.xbuf\..*", "shunt": r"rshunt"})
+    assert sums["ctia"] == pytest.approx([9e-18] * 3)
+    assert sums["buffer"] == pytest.approx([16e-18] * 3)
+
+
+def test_a_device_in_no_term_or_two_fails():
+    spectra = {"xpix.xctia.xm1": np.ones(3), "xcol.xm1": np.ones(3)}
+    with pytest.raises(MeasureError):
+        group(spectra, {"ctia": r"xpix\..*"})
+    with pytest.raises(MeasureError):
+        group(spectra, {"ctia": r"xpix\..*", "column": r"xcol\..*", "all": r".*"})
+    with pytest.raises(MeasureError):
+        group(spectra, {"ctia": r"xpix\..*", "column": r"xcol\..*", "empty": r"nothing"})
+
+
+@pytest.mark.parametrize("text", ["", "Title: x\nNo. Variables: 2\n", "garbage\nValues:\n1 2 3"])
+def test_garbled_raw_fails(text):
+    with pytest.raises(MeasureError):
+        read_raw(text)
+
+
+def test_truncated_raw_fails():
+    text = raw_text({"onoise_r1": np.ones(4)}, 4)
+    with pytest.raises(MeasureError):
+        read_raw(text.rsplit("\n", 3)[0])
