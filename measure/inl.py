@@ -1,5 +1,3 @@
-"""CDS integral nonlinearity of the photocurrent sweep, from the inl bench's log."""
-
 import os
 import re
 import sys

@@ -1,5 +1,3 @@
-"""Read-noise sum: .noise spectra per device, grouped into terms, sampled as the pixel samples them."""
-
 import math
 import re
 
