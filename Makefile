@@ -28,7 +28,7 @@ test: pytest signoff
 # The channel at typical, and its main waveforms as a PNG.
 channel-plot: rtl
 	signoff sim signoff/teapix.toml channel --corner tt
-	$(PYTHON) bench/plot_channel.py build/signoff/teapix.sim.channel/spec/channel/tt/channel.data doc/channel_tt.png
+	$(PYTHON) bench/plot_channel.py build/signoff/teapix.sim.channel/spec/channel/tt/channel.data -o doc/channel_tt.png
 
 clean:
 	rm -rf build
