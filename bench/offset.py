@@ -1,0 +1,290 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure.trip import TripError, find_trip, trim_span, worst_magnitude  # noqa: E402
+
+CLOCK = 100e-9
+SEARCH_START = 18  # the first search clock; CAL_DONE rises near clock 10 and must have risen by then
+STEPS = 12
+WINDOW_RESIDUAL = 10e-3
+WINDOW_PRETRIM = 40e-3
+WINDOW_SPAN = 120e-3
+GAIN_STEP = 1e-3
+COLUMN_ENDS = (0.0, 0.65)
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+                   r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
+                   r"Unable to open input file|Message: .*(failed to|cannot open|mismatched)|^Too (few|many) parameters", re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+class Session:
+    """One ngspice process in pipe mode: one circuit, one mismatch draw, one transient that stops and resumes."""
+
+    def __init__(self, deck, log):
+        self.log = open(log, "w")
+        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=deck.parent, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.count = 0
+        self.started = False
+        self.now = 0.0
+        self.command("echo loaded")
+
+    def command(self, text):
+        self.count += 1
+        marker = f"@@done{self.count}"
+        self.process.stdin.write(f"{text}\necho {marker}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(lines))
+                raise BenchError(f"ngspice ended during: {text.splitlines()[0]}")
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        output = "".join(lines)
+        self.log.write(output)
+        self.log.flush()
+        if found := ERROR.search(output):
+            raise BenchError(f"ngspice: {found.string[found.start():].splitlines()[0].strip()}")
+        return output
+
+    def run_to(self, time):
+        """Advance the transient to just past time."""
+        if time <= self.now:
+            raise BenchError(f"the transient is at {self.now:.4g} s, past {time:.4g} s")
+        start = "resume" if self.started else "tran 1n 100u"
+        output = self.command(f"delete all\nstop when time > {time:.6e}\n{start}")
+        if "interrupted" not in output:
+            raise BenchError(f"the transient did not stop at {time:.4g} s")
+        self.started = True
+        self.now = time
+
+    def set(self, **levels):
+        self.command("\n".join(f"alter {name} dc={value:.9g}" for name, value in levels.items()))
+
+    def values(self, **expressions):
+        """The present value of each expression, by name. A device quantity (@m...) is a present value already."""
+        lines = [f"let probe_{name} = {expression}" for name, expression in expressions.items()]
+        lines.append("let last_index = length(time) - 1")
+        for name, expression in expressions.items():
+            lines.append(f"print probe_{name}" if "@" in expression else f"print probe_{name}[last_index]")
+        output = self.command("\n".join(lines))
+        found = {}
+        for name in expressions:
+            match = re.search(rf"^probe_{name}(?:\[last_index\])?\s*=\s*({NUMBER})\s*$", output, re.M)
+            if not match:
+                raise BenchError(f"no value of {name} in ngspice's answer")
+            found[name] = float(match[1])
+        return found
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except OSError:
+            pass  # ngspice has ended already, and the error that ended it is reported instead
+        self.process.wait()
+        self.log.close()
+
+
+class Comparator:
+    """Decisions one clock each, the ramp level and the forced code set just before the clock edge."""
+
+    def __init__(self, session, vdd):
+        self.session = session
+        self.vdd = vdd
+        self.clock = SEARCH_START
+        self.columns = []
+
+    def code(self, code=None):
+        """Force a code with ROUND and CAL low, or hand the trim back to cal_sar (None)."""
+        if code is None:
+            self.session.set(vsel=0)
+            return
+        bits = {f"vc{bit}": (code >> bit) & 1 for bit in range(6)}
+        self.session.set(vsel=1, vcr=0, vcc=0, **bits)
+
+    def decide(self, level, probe=False):
+        """DOUT of one clock with the ramp at level, True when the column is above the ramp."""
+        self.session.set(vramp=level)
+        found = {}
+        if probe:
+            self.session.run_to((self.clock + 0.48) * CLOCK)
+            found = self.session.values(
+                split="v(xcmp.outc) - v(xcmp.outr)",
+                margin_c="abs(@m.xcmp.xpre.xpc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcmp.xpre.xpc.msky130_fd_pr__pfet_01v8_lvt[vdsat])",
+                margin_r="abs(@m.xcmp.xpre.xpr.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcmp.xpre.xpr.msky130_fd_pr__pfet_01v8_lvt[vdsat])")
+        self.session.run_to((self.clock + 0.98) * CLOCK)
+        self.clock += 1
+        now = self.session.values(dout="v(dout)", doutb="v(doutb)", column="v(col)")
+        self.columns.append(now["column"])
+        if abs(now["dout"] - now["doutb"]) < 0.8 * self.vdd:
+            raise BenchError(f"DOUT {now['dout']:.3f} V and DOUTB {now['doutb']:.3f} V are no decision at ramp {level:.6f} V")
+        return (now["dout"] > now["doutb"], found) if probe else now["dout"] > now["doutb"]
+
+    def offset(self, centre, below, above):
+        """The trip point less the column, by bisection in a window about the given centre."""
+        self.columns = []
+        trip = find_trip(self.decide, centre - below, centre + above, STEPS)
+        return trip - sum(self.columns) / len(self.columns)
+
+    def gain(self, column, offset):
+        """Preamp gain and the pair's least saturation margin, from two clocks either side of the trip point."""
+        _, low = self.decide(column + offset - GAIN_STEP, probe=True)
+        _, high = self.decide(column + offset + GAIN_STEP, probe=True)
+        gain = (high["split"] - low["split"]) / (2 * GAIN_STEP)
+        margin = min(low["margin_c"], low["margin_r"], high["margin_c"], high["margin_r"])
+        return gain, margin
+
+    def wait_until(self, clock):
+        """Advance to just before the rising edge of the given clock."""
+        while self.clock < clock:
+            self.session.run_to((self.clock + 0.98) * CLOCK)
+            self.clock += 1
+
+
+def write_deck(folder):
+    template = (ROOT / "bench/offset_session.sp").read_text()
+    deck = template.replace("@HEADER@", os.environ["SIGNOFF_HEADER"]).replace("@NETLIST@", os.environ["SIGNOFF_NETLIST"])
+    deck = deck.replace("@ROOT@", str(ROOT))
+
+    # ngspice lowers the case of a path in sim_args, so the logic's image is linked beside the deck.
+    image = ROOT / "build/cal_sar.vvp"
+    link = folder / "cal_sar.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(image)
+    include = (ROOT / "bench/cal_sar.inc").read_text().replace("$ROOT/build/cal_sar.vvp", "./cal_sar.vvp")
+    if "./cal_sar.vvp" not in include:
+        raise BenchError("bench/cal_sar.inc names no $ROOT/build/cal_sar.vvp to link")
+    (folder / "cal_sar.inc").write_text(include)
+    path = folder / "offset.sp"
+    path.write_text(deck)
+    return path
+
+
+def calibrate(session, vdd):
+    """Power-up with cal_sar in the loop. Returns the clocks to CAL_DONE, the code and the column level."""
+    session.run_to((SEARCH_START - 0.02) * CLOCK)
+    trace = session.values(done="v(cal_done)", column="v(col)", round="v(round)", cal="v(cal)",
+                           **{f"bit{bit}": f"v(trim{bit})" for bit in range(6)})
+    if trace["done"] < vdd / 2:
+        raise BenchError(f"CAL_DONE is still low at {session.now * 1e6:.2f} us")
+    if trace["round"] > vdd / 2 or trace["cal"] > vdd / 2:
+        raise BenchError("ROUND or CAL is still high after CAL_DONE")
+    output = session.command(f"meas tran t_done when v(cal_done)={vdd / 2:.6g} rise=1")
+    match = re.search(rf"^t_done\s*=\s*({NUMBER})", output, re.M)
+    if not match:
+        raise BenchError("CAL_DONE never crossed half the supply")
+    code = sum(1 << bit for bit in range(6) if trace[f"bit{bit}"] > vdd / 2)
+    return float(match[1]) / CLOCK, code, trace["column"]
+
+
+def frame(session, comparator):
+    """One 4.5 nA frame from the reset state, ending with the row selected and the column settled."""
+    start = comparator.clock
+    session.set(vsh2c=0, vrselc=0)
+    comparator.wait_until(start + 5)
+    session.run_to((start + 5) * CLOCK + 2e-9)
+    session.set(vrstc=0)
+    session.run_to((start + 5) * CLOCK + 7e-9)
+    session.set(vfbc=1)
+    comparator.wait_until(start + 6)
+    session.set(vsh1c=0)
+    comparator.wait_until(start + 24)
+    session.set(vsh2c=1)
+    comparator.wait_until(start + 26)
+    session.set(vsh2c=0)
+    comparator.wait_until(start + 27)
+    session.set(vrselc=1)
+    comparator.wait_until(start + 32)
+    return session.values(column="v(col)")["column"]
+
+
+def column_end(session, comparator, level):
+    """Pair margin with the row off and the column held at level from the bench through 1 kOhm."""
+    session.set(vrselc=0, vcolb=level)
+    session.command("alter rcolb = 1k")
+    comparator.wait_until(comparator.clock + 3)
+    _, found = comparator.decide(level, probe=True)
+    return min(found["margin_c"], found["margin_r"])
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    subprocess.run(["make", "-s", "build/cal_sar.vvp"], cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
+    session = Session(write_deck(folder), folder / "offset.log")
+    comparator = Comparator(session, vdd)
+    figures = {}
+    try:
+        # CALIBRATION AT POWER-UP
+        clocks, code, column_reset = calibrate(session, vdd)
+        figures |= {"cal_clocks": clocks, "code": code, "col_reset_v": column_reset}
+
+        # RESET LEVEL, CODE FOUND
+        residual_reset = comparator.offset(column_reset, WINDOW_RESIDUAL, WINDOW_RESIDUAL)
+        gain_reset, margin_reset = comparator.gain(column_reset, residual_reset)
+
+        # RESET LEVEL, FORCED CODES
+        comparator.code(32)
+        pretrim = comparator.offset(column_reset, WINDOW_PRETRIM, WINDOW_PRETRIM)
+        comparator.code(0)
+        at_bottom = comparator.offset(column_reset + pretrim, 0.0, WINDOW_SPAN)
+        comparator.code(63)
+        at_top = comparator.offset(column_reset + pretrim, WINDOW_SPAN, 0.0)
+        comparator.code(None)
+        span, step = trim_span(pretrim, at_bottom, at_top)
+
+        # FULL-SCALE LEVEL, CODE FOUND
+        column_full = frame(session, comparator)
+        residual_full = comparator.offset(column_full, WINDOW_RESIDUAL, WINDOW_RESIDUAL)
+        gain_full, margin_full = comparator.gain(column_full, residual_full)
+
+        # ENDS OF THE COLUMN RANGE
+        margins_ends = [column_end(session, comparator, level) for level in COLUMN_ENDS]
+    finally:
+        session.close()
+
+    figures |= {
+        "residual_mv": 1e3 * worst_magnitude([residual_reset, residual_full]),
+        "residual_reset_mv": 1e3 * residual_reset,
+        "residual_fs_mv": 1e3 * residual_full,
+        "pretrim_mv": 1e3 * pretrim,
+        "span_mv": 1e3 * span,
+        "span_low_mv": 1e3 * (at_bottom - pretrim),
+        "span_high_mv": 1e3 * (pretrim - at_top),
+        "lsb_mv": 1e3 * step,
+        "gain_reset": gain_reset,
+        "gain_fs": gain_full,
+        "margin_reset_mv": 1e3 * margin_reset,
+        "margin_fs_mv": 1e3 * margin_full,
+        "margin_col0_mv": 1e3 * margins_ends[0],
+        "margin_col650_mv": 1e3 * margins_ends[1],
+        "col_fs_v": column_full,
+    }
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is not a number")
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, TripError, KeyError, OSError, subprocess.CalledProcessError) as error:
+        print(f"offset bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
