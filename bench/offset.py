@@ -162,15 +162,6 @@ def write_deck(folder):
     deck = template.replace("@HEADER@", os.environ["SIGNOFF_HEADER"]).replace("@NETLIST@", os.environ["SIGNOFF_NETLIST"])
     deck = deck.replace("@ROOT@", str(ROOT))
 
-    # ngspice lowers the case of a path in sim_args, so the logic's image is linked beside the deck.
-    image = ROOT / "build/cal_sar.vvp"
-    link = folder / "cal_sar.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(image)
-    include = (ROOT / "bench/cal_sar.inc").read_text().replace("$ROOT/build/cal_sar.vvp", "./cal_sar.vvp")
-    if "./cal_sar.vvp" not in include:
-        raise BenchError("bench/cal_sar.inc names no $ROOT/build/cal_sar.vvp to link")
-    (folder / "cal_sar.inc").write_text(include)
     path = folder / "offset.sp"
     path.write_text(deck)
     return path

@@ -4,7 +4,7 @@ teapix offset: power-up calibration with cal_sar, then trip-point searches in th
 .include "@NETLIST@"
 .include "@ROOT@/circuit/pixel.spice"
 .include "@ROOT@/circuit/comparator.spice"
-.include "cal_sar.inc"
+.include "@ROOT@/bench/cal_sar.inc"
 
 .param tclk=100n tedge=1.5n tsupply=300n
 .param iph=4.5n
