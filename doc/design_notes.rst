@@ -1,0 +1,84 @@
+Design notes
+============
+
+Each entry is a failure met while building the first transistor cut, with its cause and the fix. Figures are from the schematic at tt unless the entry says otherwise.
+
+CTIA output not settled when SH1 opened
+---------------------------------------
+
+With a 2 uA branch and a 4/1 input device, OUT was still 17 mV from its final level when SH1 opened at 0.6 us (a time constant of about 41 ns). The unsettled part depended on VREF, so the vref bench read about 0.75 mV of shift. The input device became 8/0.5 at 4 uA, with the cascodes and the current source widened to 16 um to keep their current densities. The CTIA now takes about 6 uA from VDD instead of the budgeted 2 uA, which the power budget absorbs.
+
+Hold capacitor pulled down when RSEL closes
+-------------------------------------------
+
+While RSEL is open the follower's source floats up. When RSEL closes, the source is pulled back and the follower's gate charge takes 30 to 40 mV from C2. The column reset level is taken with RSEL closed and does not see this, so the dark CDS output is -24 to -36 mV and the column's bottom margin at slow_cold is only 29 mV. The step is nearly the same at every light level, so INL stays low. A smaller follower (6/0.35) made the bottom margin worse (17 mV). This is not fixed yet.
+
+Buffer settling test read the column's settling
+-----------------------------------------------
+
+With RSEL closed while SH2 sampled, the 1 pF column slewing through the follower's gate gave a false 1.4 mV settling error. RSEL is now open during the SH2 test, as it is in the frame. The phase margin is still run with RSEL both open and closed.
+
+Floating X in the noise bench
+-----------------------------
+
+An open SH1 leaves X with no DC level. The operating point put X at 0.03 V and .noise did not converge. The noise bench now holds SH1's gate 0.2 V above VCL while integrating, which leaves SH1 a resistor of gigaohms. That holds X at VCL for the operating point and is open above the CDS band. The follower and column terms are taken with SH2 closed for the same reason.
+
+CDS ripple aliased by the log grid
+----------------------------------
+
+The CDS transfer 4 sin^2(pi f T) ripples every 500 kHz, which a log frequency grid of 20 points a decade cannot follow above a few MHz. The first sum of white noise came out 4 % off the exact factor of 2. The sum now takes the transfer point by point on a fine linear grid up to 50/T, with the spectrum interpolated in log-log, and uses the mean of 2 above.
+
+CTIA railed during the ramp
+---------------------------
+
+After SH2 fell, the first channel bench left FB closed and RST low, so the CTIA kept integrating until OUT reached VDD. The power was then taken in that railed state and read about 3 uW low at tt. The next frame's reset now starts at clock 28, after SH2 has fallen, as the frame timing allows (integration may overlap readout).
+
+Detector pulled IN below VSS at power-up
+----------------------------------------
+
+With the photocurrent already flowing at t = 0, IN was pulled below VSS before the supply came up, and OUT started near -0.3 V. The bench's detector current now ramps up with the supply.
+
+Maximum time step of the channel bench
+--------------------------------------
+
+A transient with a 0.5 ns maximum step took 3.9 minutes at tt. A 2 ns step gives the same figures to about 0.01 mV in 2.4 minutes.
+
+Comparator bias late after power-up
+-----------------------------------
+
+The PMOS bias gates coupled up with the VDD ramp and only 1 uA pulled them down, so the preamplifier stayed unbiased until about 0.9 us and the search ended at code 7. The unit gate areas were cut (1 um2 NMOS, 2 um2 tail, 0.42 um2 trim), each PMOS diode is fed twice IB, and the bench bias current is present from t = 0. The bias now settles by 0.35 us.
+
+Bleed ratio off by the narrow-width effect
+------------------------------------------
+
+One bleed device of W = 10.8 um mirrored from a reference of W = 2 um gave 6.4 times the current, not 5.4, and starved the diode loads. Every NMOS current in the comparator is now a count of one 1 um x 1 um unit.
+
+Latch decisions alternating from clock to clock
+-----------------------------------------------
+
+The NOR set-reset latch loaded the two StrongARM outputs unequally, depending on its own state, so decisions alternated near the trip point. Equal inverters with a high switching point now sit between the StrongARM and the NOR latch.
+
+Trim steps too large at the major carries
+-----------------------------------------
+
+The switch capacitance on each load depended on how many bits were set. With the latch kickback this added about 0.6 mV to the 31 to 32 and 15 to 16 steps. Each bit now has an idle switch pair that goes to the opposite load. An idle pair for the rounding unit made the residual worse (0.70 mV at tt, 1.03 mV at fast_hot) and was removed. The mid-code step is still 1.38 mV against a mean LSB of 1.19 mV at tt.
+
+Latch mismatch dominated the offset
+-----------------------------------
+
+With a W 0.84 um, L 0.35 um LVT latch pair, the latch offset referred to the preamplifier input was about 10 mV and the pre-trim sigma 11 mV. Because the preamplifier gain moves about 12 % between the reset and full-scale levels, the full-scale residual reached 2.2 mV and 4 of 12 seeds missed the offset_mismatch row. The latch pair became 4 um2 and the cross-coupled pairs 2 um2. The pre-trim sigma is now 4.72 mV and the worst seed 1.02 mV.
+
+Preamplifier gain low
+---------------------
+
+The gain was 3.4 at tt with the diodes at 1.04 uA. Half a unit was added to each bleed, which gives 4.03 at tt. At fast_hot the gain is 2.55 at the reset level and 3.65 at full scale, because the fast_hot reset column leaves the pair only 42 mV of saturation margin. This is not fixed yet.
+
+Logic image not found with capitals in the path
+-----------------------------------------------
+
+ngspice lowers the case of the strings in a .model card, so d_cosim could not open the Icarus image under an absolute path with capital letters. The image is now named by a path relative to the run folder, which always lies five levels below build/.
+
+Column near its window top at fast and hot with 1.7 V
+-----------------------------------------------------
+
+The inl bench was run once outside CI at fast_hot with 1.7 V. INL was 0.10 %, but the full-scale column reached 0.648 V against the window top of 0.65 V (2.3 mV of margin). At fast_hot the full-scale column is 0.654 V. Both are on the pending list under crossings.
