@@ -1,21 +1,17 @@
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+from measure.runlog import NUMBER, MeasureError, read_log, run_folder
+
 FRAME_KEYS = ("clock_ns", "frame_start_us", "ramp_start_us", "ramp_stop_us", "ramp_step_mv", "cds_ideal_v")
 TRIM_COLUMNS = tuple(f"v(l_trim{bit})" for bit in range(5, -1, -1))
 TRACE_COLUMNS = ("time", "v(vdd)", "v(cal_done)", *TRIM_COLUMNS, "v(ramp)", "v(col)", "v(dout)")
 CDS_SHARE = (20.0, 70.0)  # % of the ideal CDS step
 TRIP_MARGIN_V = 3e-3  # allowed beyond one ramp step
-
-
-class MeasureError(Exception):
-    pass
 
 
 def read_frame(text):
@@ -132,14 +128,9 @@ def judge(trace, frame):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasureError("give the run folder, or set SIGNOFF_DIR")
-    log = Path(folder) / "run.log"
-    if not log.is_file():
-        raise MeasureError(f"{log} is missing")
-    frame = read_frame(log.read_text(errors="replace"))
-    figures = judge(read_trace(Path(folder) / "channel.data"), frame)
+    folder = run_folder(argv[1] if len(argv) > 1 else None)
+    frame = read_frame(read_log(folder))
+    figures = judge(read_trace(folder / "channel.data"), frame)
     for name, value in figures.items():
         print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.6g}")
 

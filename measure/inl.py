@@ -1,18 +1,13 @@
-import os
 import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
+from measure.runlog import NUMBER, MeasureError, read_log, run_folder
+
 POINTS = 10
 STEP_NA = 0.5
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LINE = re.compile(rf"^\s*cds_(\d+)\s*=\s*({NUMBER})\s*$")
-
-
-class MeasureError(Exception):
-    pass
 
 
 def read_points(text):
@@ -49,13 +44,7 @@ def inl_percent(levels, currents=None):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasureError("SIGNOFF_DIR is not set")
-    log = Path(folder) / "run.log"
-    if not log.is_file():
-        raise MeasureError(f"{log} is missing")
-    levels = read_points(log.read_text(errors="replace"))
+    levels = read_points(read_log(run_folder()))
     print(f"inl_pct = {inl_percent(levels):.4f}")
     print(f"swing_v = {levels[-1] - levels[0]:.5f}")
 

@@ -3,11 +3,9 @@ import re
 
 import numpy as np
 
+from measure.runlog import MeasureError
+
 BOLTZMANN = 1.380649e-23
-
-
-class MeasureError(Exception):
-    pass
 
 
 def read_raw(text):
