@@ -8,18 +8,18 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from measure.runlog import NUMBER  # noqa: E402
 from measure.trip import TripError, find_trip, trim_span, worst_magnitude  # noqa: E402
 
 CLOCK = 100e-9
 SEARCH_START = 18  # the first search clock; CAL_DONE rises near clock 10 and must have risen by then
-STEPS = 12
-WINDOW_RESIDUAL = 10e-3
-WINDOW_PRETRIM = 40e-3
+STEPS = 14
+WINDOW_RESIDUAL = 40e-3
+WINDOW_PRETRIM = 120e-3
 WINDOW_SPAN = 120e-3
 GAIN_STEP = 1e-3
 COLUMN_ENDS = (0.0, 0.65)
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
                    r"Unable to open input file|Message: .*(failed to|cannot open|mismatched)|^Too (few|many) parameters", re.M)

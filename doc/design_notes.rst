@@ -82,3 +82,8 @@ Column near its window top at fast and hot with 1.7 V
 -----------------------------------------------------
 
 The inl bench was run once outside CI at fast_hot with 1.7 V. INL was 0.10 %, but the full-scale column reached 0.648 V against the window top of 0.65 V (2.3 mV of margin). At fast_hot the full-scale column is 0.654 V. Both are on the pending list under crossings.
+
+Offset spread at fast_hot with mismatch
+---------------------------------------
+
+The 12-seed mismatch run was also run at fast_hot, where the LSB is largest, to show the rounding unit there. The worst seed's residual was 13.0 mV and 10 of 12 seeds missed 1.5 mV, with a pre-trim sigma of 31.7 mV against 4.7 mV at tt. The residual at the reset level stays small, but the full-scale residual does not. At the fast_hot reset column (0.28 V) the preamp pair keeps only 7 to 60 mV of saturation margin over the seeds, so its gain there differs from its gain at full scale, and the code found at the reset level no longer cancels the offset at full scale. The search windows of the first bench (10 and 40 mV) were also too narrow for two of these seeds, which stopped the bench. They are now 40 and 120 mV, with 14 bisection steps. The row offset_rounding keeps this run in CI and is on the pending list. The likely fix is a lower preamp output common mode (more drain headroom for the pair) or a lower column reset level at fast_hot.
