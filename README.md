@@ -1,0 +1,76 @@
+# teapix
+
+teapix is one readout channel of a short-wave infrared focal plane on SKY130 (sky130A), at one 1.8 V supply (1.7 to 1.9 V, -40 to 85 C). A capacitive transimpedance amplifier (CTIA) integrates the detector current onto 12 fF. The pixel takes a time-delayed single-ended correlated double sample, as in "A Low-Noise and High-Integration Readout IC with Pixel-Level Single-Ended CDS for Short-Wave Infrared Focal Plane Arrays" (section 3): a series capacitor C1 is clamped just after reset and then follows the integrator, a unity-gain buffer copies it, and a second switch samples the difference onto C2 2.0 us later. A row-selected source follower drives the 1 pF column. A column comparator compares the column with a single-slope ramp, and at power-up a SystemVerilog SAR (cal_sar) trims its offset through a 6-bit current DAC.
+
+```
+ detector        CTIA             time-delayed CDS                   pixel SF     column
+ I 0..4.5nA   +---------+  OUT  C1   X  +-------+    SH2   Y         RSEL          COL (1 pF)
+ 40 fF   -->--| CS amp  |--+----||---+--|buffer |----/----+--| SF |---/---+-------+-------> col
+ 10 GOhm  IN  | cascode |  |   SH1 |   | 5T OTA|          C2               |       |
+              +----+----+  CL   VCL  Catt +-------+        100f          Iload   +--------------+
+                 Cint 12f (preset to VREF)                                 RAMP->| preamp + trim|-> latch -> DOUT
+                                                                                 +------+-------+
+                                                        cal_sar (SystemVerilog) <- DOUT   trim[5:0], CAL -> CAL_DONE
+```
+
+## Results
+
+Every figure below is the worst over the locked corners (tt, slow_cold, fast_hot) in the `signoff run` that `make test` makes (CI of this revision), and every one is simulated on the schematic, with junction areas and estimated wire loads. Nothing is drawn or extracted yet, and the real-number model does not exist yet. The noise figure is an estimate from .noise plus the sampled kT/C terms, not a transient measurement.
+
+| row | limit | figure | where | status |
+|---|---|---|---|---|
+| CDS INL, 0 to 4.5 nA, 2 us onto 12 fF | at most 1 % FS | 0.27 % | slow_cold | met (schematic) |
+| CDS move for a VREF shift of ±20 mV | at most 1 mV | 0.46 mV | fast_hot | met (schematic) |
+| dark read noise at 85 C | at most 1.0 mV rms | 0.92 mV | fast_hot | met (schematic estimate) |
+| stretch: dark read noise | at most 0.6 mV rms | 0.92 mV | fast_hot | missed (stretch) |
+| CTIA phase margin while integrating | at least 55 deg | 87.3 deg | slow_cold | met (schematic) |
+| CDS buffer phase margin | at least 55 deg | 79.7 deg | fast_hot | met (schematic) |
+| offset after calibration, reset and full-scale levels | at most 1.5 mV | 0.85 mV | fast_hot | met (schematic) |
+| the same, 12 mismatch seeds at tt | at most 1.5 mV | 1.03 mV | tt, seed 10 | met (schematic) |
+| the same, 12 mismatch seeds at fast_hot (the project's own row) | at most 1.5 mV | 13.0 mV | fast_hot, seed 11 | missed, on the pending list |
+| stretch: pre-trim offset sigma, 12 seeds at tt | at most 5 mV | 4.71 mV | tt | met (stretch) |
+| trim span from mid-code | at least 25 mV | 30.0 mV | slow_cold | met (schematic) |
+| calibration time from power-up | at most 16 clocks | 10.02 clocks | every corner | met (transistors with cal_sar) |
+| whole channel works, tt and every corner | 1 | 1 | every corner | met (transistors with cal_sar) |
+| power per channel at tt after calibration | at most 110 uW | 59.3 uW | tt | met (schematic; the logic's own power is not simulated in d_cosim) |
+| model against transistors | at most 4 mV | none | | not built yet, on the pending list |
+| logic bench, reset test, routing and slack | 0 failures, 0 unknowns, 0 violations, slack at least 0 | none | | not built yet, on the pending list |
+
+The open items, with their reasons, are in signoff/pending, which CI prints. The design failures met on the way are in the design notes, and the review of the plan in the design review, both under doc/.
+
+![The channel at tt: power-up calibration, one 3.0 nA frame and the ramp](doc/channel_tt.png)
+
+The plot comes from `make channel-plot` (the channel bench at tt, schematic).
+
+## Running it
+
+On a fresh machine with the tools below, from the project's root:
+
+```
+make channel-plot   # the channel at typical, with cal_sar in the loop; writes doc/channel_tt.png
+make test           # the measurement tests, then signoff run on every configuration in signoff/
+```
+
+`make test` runs the Python tests and `signoff run` on each configuration in signoff/, then prints signoff/pending, the list of rows and parts that are not met or not built yet. The last line of each `signoff run` is its verdict, and only SIGNOFF PASS is signed off. This revision ends SIGNOFF OPEN, because the rows on the pending list are still open. `bash .ci/run` installs the Python packages and runs the same in CI.
+
+## Tools
+
+| tool | use |
+|---|---|
+| signoff | the project's sign-off. It runs every bench at the locked corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. |
+| ngspice 45 with XSPICE d_cosim | every bench |
+| Icarus Verilog (with libvvp) | cal_sar, run inside ngspice through d_cosim |
+| sky130A under PDK_ROOT | device models and sky130_fd_sc_hd cells |
+| Python 3 with numpy, pytest, matplotlib | the measurements, their tests, the plot |
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| circuit/ | one block a file: ctia, buffer, pixel, column, preamp, trim_dac, latch, comparator, sar_io, channel |
+| bench/ | one ngspice deck per bench, and the scripts of the command benches |
+| rtl/ | cal_sar |
+| measure/ | the Python measurements (INL fit, noise sum, trip-point search, channel check) |
+| signoff/ | the locked copy of the limits, the configuration and the pending list |
+| tests/ | tests of the measurements |
+| doc/ | design review, design notes and plots |
