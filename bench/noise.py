@@ -4,7 +4,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-from measure import noise
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import noise  # noqa: E402
 
 # Delay between the SH1 and SH2 samples, and the longest hold of C2 before the ramp ends.
 CDS_DELAY = 2.0e-6
@@ -137,7 +140,7 @@ def levels(log, name):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    files = dict(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=Path.cwd(), dark=DARK_OUT)
+    files = dict(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, dark=DARK_OUT)
     high = "{vdd}"
 
     def deck(state, sh1, sh2, analysis):
