@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl test pytest signoff channel-plot clean
+.PHONY: all rtl layout crossings test pytest signoff channel-plot clean
 
 all: rtl
 
@@ -11,11 +11,32 @@ build/cal_sar.vvp: rtl/cal_sar.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
+# LAYOUT
+# Each script under layout/ draws one block and writes BLOCK.gds in the folder that Magic runs in.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 \
+		|| { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
+
+# CROSSINGS
+# Each block's shortest bench once at the four crossings, outside CI.
+CROSSING_CORNERS := ss_cold_1v9,ff_hot_1v7,ss_cold_1v7_low_rc,ff_hot_1v9_high_rc
+CROSSING_BENCHES := ctia buffer inl vref noise offset channel
+
+crossings: rtl layout
+	signoff sim crossings/teapix_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, whole. Only SIGNOFF PASS is signed off.
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
