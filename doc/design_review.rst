@@ -72,7 +72,7 @@ The plan was reviewed against the specification and the locked rows before desig
      - Calibration clocks counted from VDD at 90 % hide the supply ramp.
      - Power-up is the start of a 0.3 us VDD ramp, and one wait clock precedes the search.
      - cal_clocks row
-     - fixed: at slow_cold the pair keeps 108 mV of saturation margin at a 0 V column and 779 mV at 0.65 V (offset bench, schematic). At tt and fast_hot a 0 V column takes it out of saturation, which is outside the required range0
+     - fixed: CAL_DONE rises 10.02 clocks after the start of the supply ramp at tt, slow_cold and fast_hot (offset bench, transistors with cal_sar in the loop, first-cut schematic)
    * - R11
      - minor
      - Two 100 fF MIM squares do not fit side by side in 15 um with the bottom-plate spacing.
