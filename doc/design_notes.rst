@@ -87,3 +87,10 @@ Offset spread at fast_hot with mismatch
 ---------------------------------------
 
 The 12-seed mismatch run was also run at fast_hot, where the LSB is largest, to show the rounding unit there. The worst seed's residual was 13.0 mV and 10 of 12 seeds missed 1.5 mV, with a pre-trim sigma of 31.7 mV against 4.7 mV at tt. The residual at the reset level stays small, but the full-scale residual does not. At the fast_hot reset column (0.28 V) the preamp pair keeps only 7 to 60 mV of saturation margin over the seeds, so its gain there differs from its gain at full scale, and the code found at the reset level no longer cancels the offset at full scale. The search windows of the first bench (10 and 40 mV) were also too narrow for two of these seeds, which stopped the bench. They are now 40 and 120 mV, with 14 bisection steps. The row offset_rounding keeps this run in CI and is on the pending list. The likely fix is a lower preamp output common mode (more drain headroom for the pair) or a lower column reset level at fast_hot.
+
+Column window at fast and hot with 1.7 V
+----------------------------------------
+
+The column must hold the dark level at slow and cold and the low-capacitance full scale at fast and hot with 1.7 V, inside 0.10 V to VDD - 1.05 V with 50 mV to spare at each end. The follower's gate-source voltage at 2 uA moves 127 mV from ss, -40 C to ff, 85 C (0.153 V against 0.280 V of column reset level), and the full scale at 9.9 fF of Cint was 0.40 V, so the 0.45 V left between the two margins could not hold both. The charge that C2 lost when RSEL closed (23 to 34 mV) only shifted the frame below the reset level. A wider follower raised the reset level, but its larger gate took more charge from C2 (60 to 93 mV with W 20, L 1) and lowered the dark frame.
+
+RSEL now closes with SH2, two clocks before SH2 opens, so the follower and the column settle while the buffer still drives C2, and the frame is held in the same state as the reset level. The dark CDS output is within 10 mV of zero instead of -23 to -34 mV. Catt became 151 fF (OUT to X gain from 0.50 to 0.40), which takes the full scale at the column to 0.31 V at ff, 85 C, 1.7 V, and VCL became 0.71 V to centre the range. The least column margin over the three locked corners and the four crossings is 54.7 mV, at ss, -40 C, 1.7 V with low R and C (inl bench, schematic; `signoff sim crossings/teapix_crossings.toml inl --corner tt,slow_cold,fast_hot,ss_cold_1v9,ff_hot_1v7,ss_cold_1v7_low_rc,ff_hot_1v9_high_rc`). INL there rose from 0.34 % to 0.47 %, and the SH2 settling error with RSEL closing during the sample is at most 0.76 mV (buffer bench, slow_cold). The column conversion gain is about 0.8 of what it was, so the input-referred noise in electrons rises for the terms after X.
