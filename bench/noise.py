@@ -8,10 +8,15 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import noise  # noqa: E402
+from measure.runlog import NUMBER  # noqa: E402
 
-# Delay between the SH1 and SH2 samples, and the longest hold of C2 before the ramp ends.
+# Delay between the SH1 and SH2 samples.
 CDS_DELAY = 2.0e-6
-HOLD_TIME = 10e-6
+
+# C2 holds from SH2 falling (clock 26 of the frame) to the end of the ramp, which starts at clock 32 and
+# climbs from 0.05 V to 0.75 V in 5 mV steps of one clock each.
+CLOCK = 100e-9
+HOLD_TIME = (32 - 26 + round((0.75 - 0.05) / 5e-3)) * CLOCK
 HOLD_CAPACITANCE = 100e-15
 ELECTRON = 1.602176634e-19
 
@@ -19,95 +24,7 @@ ELECTRON = 1.602176634e-19
 # the hold may have (5 pA at fast_hot).
 HOLD_LEAKAGE = 5e-12
 DARK_OUT = 0.45
-FREQUENCY = "dec 20 1 10g"
-
-BENCH = """teapix noise: {state}
-.include "{header}"
-.include "{netlist}"
-.include "{root}/circuit/pixel.spice"
-
-* SUPPLY AND BIASES
-vdd vdd 0 {{vdd}}
-ibctia vdd ib_ctia 1u
-rbctia vdd ib_ctia 10meg
-ibbuf vdd ib_buf 0.5u
-rbbuf vdd ib_buf 10meg
-ibcol vdd ib_col 1u
-rbcol vdd ib_col 10meg
-
-* REFERENCES
-vvref vref_src 0 dc 0.4 ac 0
-rvref vref_src vref 1k
-cvref vref 0 2p
-vvcl vcl_src 0 0.7
-rvcl vcl_src vcl 1k
-cvcl vcl 0 2p
-vdetcom detcom_src 0 0.5
-rdetcom detcom_src detcom 1k
-cdetcom detcom 0 2p
-
-* DARK DETECTOR
-cdet in detcom 40f
-rdet in detcom 10g
-
-* DC-ONLY PATH
-* IN is held at DC through a huge inductor, open from 1 Hz up, so the loop through Cint works at every
-* analysed frequency while OUT sits at the dark level.
-lhold in hold 1e15
-vhold hold 0 dc 0.5
-
-* PHASES
-vrst rst_src 0 dc 0
-rrst rst_src rst 1k
-vfb fb_src 0 dc {{vdd}}
-rfb fb_src fb 1k
-vsh1 sh1_src 0 dc {sh1}
-rsh1 sh1_src sh1 1k
-vsh2 sh2_src 0 dc {sh2}
-rsh2 sh2_src sh2 1k
-vrsel rsel_src 0 dc {{vdd}}
-rrsel rsel_src rsel 1k
-
-* PIXEL AND COLUMN
-xpix in vref vcl ib_ctia ib_buf rst fb sh1 sh2 rsel col vdd 0 pixel
-xcol col ib_col vdd 0 column
-ccol col 0 1p
-
-.control
-set num_threads=1
-set filetype=ascii
-dc vhold 0.2 0.9 2m
-meas dc coarse when v(xpix.out)={dark}
-let low = coarse - 2m
-let high = coarse + 2m
-dc vhold $&low $&high 10u
-meas dc fine when v(xpix.out)={dark}
-alter vhold dc = $&fine
-op
-print v(xpix.out) v(xpix.x) v(xpix.y) v(xpix.hold) v(col)
-{analysis}
-.endc
-.end
-"""
-
-GAIN = """let x = v(xpix.x)
-let y = v(xpix.y)
-let hold = v(xpix.hold)
-let column = v(col)
-echo "low = $&x $&y $&hold $&column"
-alter vvcl dc = 0.71
-op
-let x = v(xpix.x)
-let y = v(xpix.y)
-let hold = v(xpix.hold)
-let column = v(col)
-echo "high = $&x $&y $&hold $&column"
-"""
-
-NOISE = """noise v({output}) vvref {frequency} 1
-setplot previous
-write {raw}
-"""
+PROBE_FREQUENCY = 50e3
 
 # TERMS
 # Paths are instance paths of the devices, and of the bench's own resistors, in lower case.
@@ -138,30 +55,49 @@ def levels(log, name):
     return [float(value) for value in match.groups()]
 
 
+def figure(log, name):
+    match = re.search(rf"(?m)^{name} = ({NUMBER})\s*$", log)
+    if not match:
+        raise noise.MeasureError(f"{name} is missing from the log")
+    return float(match[1])
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    files = dict(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, dark=DARK_OUT)
+    template = (ROOT / "bench/noise.sp").read_text()
+    files = {"@HEADER@": os.environ["SIGNOFF_HEADER"], "@NETLIST@": os.environ["SIGNOFF_NETLIST"], "@ROOT@": str(ROOT),
+             "@DARK@": str(DARK_OUT)}
     high = "{vdd}"
 
-    def deck(state, sh1, sh2, analysis):
-        return BENCH.format(state=state, sh1=sh1, sh2=sh2, analysis=analysis, **files)
+    def deck(state, sh1, sh2, mode, output="col", raw="none.raw"):
+        text = template
+        fields = dict(files, **{"@STATE@": state, "@SH1@": str(sh1), "@SH2@": str(sh2), "@MODE@": str(mode),
+                                "@OUTPUT@": output, "@RAW@": raw})
+        for key, value in fields.items():
+            text = text.replace(key, value)
+        if "@" in text.split(".control")[1].replace("$&", ""):
+            raise noise.MeasureError("a field of bench/noise.sp was left unfilled")
+        return text
 
-    log = run(folder, "gain", deck("gains with every switch closed", high, high, GAIN))
+    log = run(folder, "gain", deck("gains with every switch closed", high, high, 0))
     (x0, y0, hold0, column0), (x1, y1, hold1, column1) = levels(log, "low"), levels(log, "high")
     buffer_gain, follower_gain = (y1 - y0) / (x1 - x0), (column1 - column0) / (hold1 - hold0)
 
     # An open SH1 leaves X with no DC level, so while integrating its gate sits 0.2 V above VCL. SH1 is then
     # a resistor of gigaohms, which holds X at VCL for the operating point and is open above the CDS band.
     # The follower and column are read with SH2 closed for the same reason. Their noise does not depend on it.
+    log = run(folder, "conversion", deck("conversion gain while integrating", 0.91, high, 2))
+    conversion = noise.conversion_gain(figure(log, "transimpedance"), PROBE_FREQUENCY)
+
     states = {
-        "track": ("integrating, SH1 open, SH2 tracking", 0.9, high, "xpix.hold"),
+        "track": ("integrating, SH1 open, SH2 tracking", 0.91, high, "xpix.hold"),
         "clamp": ("clamp, SH1 and SH2 closed", high, high, "xpix.x"),
         "readout": ("readout, RSEL closed", high, high, "col"),
     }
     spectra = {}
     for name, (state, sh1, sh2, output) in states.items():
         raw = f"{name}.raw"
-        run(folder, name, deck(state, sh1, sh2, NOISE.format(output=output, frequency=FREQUENCY, raw=raw)))
+        run(folder, name, deck(state, sh1, sh2, 1, output, raw))
         vectors = noise.read_raw((folder / raw).read_text())
         spectra[name] = (vectors["frequency"], noise.device_spectra(vectors))
 
@@ -190,7 +126,10 @@ def main():
     print(f"follower_gain = {follower_gain:.4f}")
     for name, value in terms.items():
         print(f"{name}_mv = {1e3 * value ** 0.5:.4f}")
-    print(f"read_mv = {noise.total_mv(terms):.4f}")
+    read_mv = noise.total_mv(terms)
+    print(f"conversion_uv_per_e = {1e6 * conversion:.4f}")
+    print(f"read_mv = {read_mv:.4f}")
+    print(f"read_e = {noise.electrons(read_mv, conversion):.1f}")
 
 
 if __name__ == "__main__":

@@ -110,3 +110,21 @@ def total_mv(terms_v2):
     if not values or any(value < 0 or not math.isfinite(value) for value in values):
         raise MeasureError(f"bad variance among {terms_v2}")
     return 1e3 * math.sqrt(sum(values))
+
+
+ELECTRON = 1.602176634e-19
+
+
+def conversion_gain(transimpedance, frequency):
+    """Column volts per electron at the integrator, from |V(col)/I(in)| at a frequency where the integrator
+    is an ideal 1/(j w Cint): one electron gives q/Cint, so the gain is q * 2 pi f * |Z|."""
+    if not (math.isfinite(transimpedance) and transimpedance > 0 and math.isfinite(frequency) and frequency > 0):
+        raise MeasureError(f"bad transimpedance {transimpedance} or frequency {frequency}")
+    return ELECTRON * 2 * math.pi * frequency * transimpedance
+
+
+def electrons(read_mv, volts_per_electron):
+    """Input-referred noise in electrons of a column noise in mV rms."""
+    if not (math.isfinite(read_mv) and read_mv >= 0 and math.isfinite(volts_per_electron) and volts_per_electron > 0):
+        raise MeasureError(f"bad noise {read_mv} mV or conversion gain {volts_per_electron} V/e-")
+    return 1e-3 * read_mv / volts_per_electron

@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from measure.noise import (BOLTZMANN, MeasureError, cds_transfer, cds_variance, device_spectra, group, ktc, read_raw,
-                           total_mv, variance)
+from measure.noise import (BOLTZMANN, ELECTRON, MeasureError, cds_transfer, cds_variance, conversion_gain, device_spectra,
+                           electrons, group, ktc, read_raw, total_mv, variance)
 
 FREQUENCY = np.logspace(0, 11, 2201)
 
@@ -109,3 +109,28 @@ def test_truncated_raw_fails():
     text = raw_text({"onoise_r1": np.ones(4)}, 4)
     with pytest.raises(MeasureError):
         read_raw(text.rsplit("\n", 3)[0])
+
+
+def test_conversion_gain_of_an_integrator():
+    # 12 fF followed by a gain of 0.44: one electron moves the column by 0.44 * 13.35 uV.
+    frequency, capacitance, gain = 50e3, 12e-15, 0.44
+    transimpedance = gain / (2 * math.pi * frequency * capacitance)
+    assert conversion_gain(transimpedance, frequency) == pytest.approx(gain * ELECTRON / capacitance, rel=1e-9)
+    assert conversion_gain(transimpedance, frequency) == pytest.approx(5.874e-6, rel=1e-3)
+
+
+def test_electrons_of_a_column_noise():
+    assert electrons(0.80, 0.44 * 13.35e-6) == pytest.approx(136.2, rel=1e-3)
+    assert electrons(0.40, 0.44 * 13.35e-6) == pytest.approx(68.1, rel=1e-3)
+
+
+@pytest.mark.parametrize("transimpedance, frequency", [(0.0, 50e3), (-1e6, 50e3), (1e6, 0.0), (float("nan"), 50e3)])
+def test_bad_conversion_input_fails(transimpedance, frequency):
+    with pytest.raises(MeasureError):
+        conversion_gain(transimpedance, frequency)
+
+
+@pytest.mark.parametrize("read_mv, gain", [(-0.1, 5e-6), (0.8, 0.0), (float("nan"), 5e-6), (0.8, float("inf"))])
+def test_bad_electron_input_fails(read_mv, gain):
+    with pytest.raises(MeasureError):
+        electrons(read_mv, gain)
