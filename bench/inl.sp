@@ -1,5 +1,6 @@
 teapix inl: CDS transfer of the pixel and column over the photocurrent sweep
 .include "circuit/pixel.spice"
+.include "circuit/column.spice"
 
 * SUPPLY AND BIASES
 vdd vdd 0 {vdd}

@@ -10,6 +10,4 @@ xm2 OUT OUT TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16
 xm3 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ LVT mirror keeps the input side saturated up to 1.28 V
 xm4 OUT D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xm3
 
-* ESTIMATED WIRE LOADS
-cwout OUT VSS 1f
 .ends

@@ -26,8 +26,4 @@ xcint IN P sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 mf=1 $ 12 fF integrating capac
 xinvn FBB FB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, it drives only the FB PMOS gate
 xinvp FBB FB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS width for even edges
 
-* ESTIMATED WIRE LOADS
-cwout OUT VSS 2f
-cwin IN VSS 1f
-cwp P VSS 0.5f
 .ends
