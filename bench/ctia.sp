@@ -41,6 +41,11 @@ xsh1 x sh1 vcl 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 xbuf x y ib_buf vdd 0 buffer
 xc2 y 0 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=13.3 mf=1
 
+* HELD BIAS
+* With RST low the current source's gate holds its sample. A DC-only path from BP keeps the operating
+* point of the held gate and is open at the loop frequencies.
+lbias xdut.bp xdut.bps 1e15
+
 * DC-ONLY FEEDBACK
 * OUT sits at IN plus vhold at DC and the inductor is open at the loop frequencies.
 lhold out hold 1g

@@ -66,7 +66,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     template = (ROOT / "bench/noise.sp").read_text()
     files = {"@HEADER@": os.environ["SIGNOFF_HEADER"], "@NETLIST@": os.environ["SIGNOFF_NETLIST"], "@ROOT@": str(ROOT),
-             "@DARK@": str(DARK_OUT)}
+             "@DARK@": str(DARK_OUT), "@BIAS@": "xpix.xctia.bp xpix.xctia.bps"}
     high = "{vdd}"
 
     def deck(state, sh1, sh2, mode, output="col", raw="none.raw"):

@@ -37,6 +37,11 @@ iprobe detcom in dc 0 ac 0
 lhold in hold 1e15
 vhold hold 0 dc 0.5
 
+* HELD BIAS
+* The CTIA's current source holds its gate from reset, so its operating point comes from BP through a
+* DC-only path, open from 1 Hz up as the switch is while integrating.
+lbias @BIAS@ 1e15
+
 * PHASES
 vrst rst_src 0 dc 0
 rrst rst_src rst 1k

@@ -13,9 +13,10 @@ xmnc CN CN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.4
 xm1 NN IN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input near weak inversion, gm settles OUT within a clock of FB closing
 xm2 OUT CN NN VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ NMOS cascode, wide for a low gate drive
 xm3 OUT CP NP VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ PMOS cascode, wide for a low saturation voltage
-xm4 NP BP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4 uA source, four times xmp0
+xm4 NP BPS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4 uA source, four times xmp0, gate held from reset
 
 * SWITCHES
+xbs BPS RST BP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ samples BP onto xm4 in reset, so the bias chain's noise stays out of the frame
 xaz OUT RST IN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ auto-zero, minimum size for low injection
 xpre P RST VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ preset of the far plate
 xfbn P FB OUT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ feedback gate, wide and short for conduction

@@ -94,3 +94,8 @@ Column window at fast and hot with 1.7 V
 The column must hold the dark level at slow and cold and the low-capacitance full scale at fast and hot with 1.7 V, inside 0.10 V to VDD - 1.05 V with 50 mV to spare at each end. The follower's gate-source voltage at 2 uA moves 127 mV from ss, -40 C to ff, 85 C (0.153 V against 0.280 V of column reset level), and the full scale at 9.9 fF of Cint was 0.40 V, so the 0.45 V left between the two margins could not hold both. The charge that C2 lost when RSEL closed (23 to 34 mV) only shifted the frame below the reset level. A wider follower raised the reset level, but its larger gate took more charge from C2 (60 to 93 mV with W 20, L 1) and lowered the dark frame.
 
 RSEL now closes with SH2, two clocks before SH2 opens, so the follower and the column settle while the buffer still drives C2, and the frame is held in the same state as the reset level. The dark CDS output is within 10 mV of zero instead of -23 to -34 mV. Catt became 151 fF (OUT to X gain from 0.50 to 0.40), which takes the full scale at the column to 0.31 V at ff, 85 C, 1.7 V, and VCL became 0.71 V to centre the range. The least column margin over the three locked corners and the four crossings is 54.7 mV, at ss, -40 C, 1.7 V with low R and C (inl bench, schematic; `signoff sim crossings/teapix_crossings.toml inl --corner tt,slow_cold,fast_hot,ss_cold_1v9,ff_hot_1v7,ss_cold_1v7_low_rc,ff_hot_1v9_high_rc`). INL there rose from 0.34 % to 0.47 %, and the SH2 settling error with RSEL closing during the sample is at most 0.76 mV (buffer bench, slow_cold). The column conversion gain is about 0.8 of what it was, so the input-referred noise in electrons rises for the terms after X.
+
+CTIA noise from the current source's bias chain
+-----------------------------------------------
+
+The CTIA term of the noise estimate was 0.83 mV at fast_hot and 85 C, and about 73 % of its variance came from the unfiltered mirror chain (xmb0, xmb1, xmp0) that biased xm4. xm4's gate is now the node BPS, sampled from BP by the nfet switch xbs on RST, so the chain's noise is frozen with the sample while integrating and the CDS removes it. The ctia and noise benches hold BPS with a DC-only path from BP, since the open switch leaves it no DC level. With Catt at 151 fF as well, the estimate at 85 C is 0.46 mV (108 e-) at tt, 0.42 mV (120 e-) at slow_cold and 0.51 mV (98 e-) at fast_hot, with the CTIA term at 0.23 to 0.32 mV (noise bench, schematic estimate). The held gate's injection raises OUT's starting level by 13 to 19 mV, and OUT keeps at least 111 mV to its window at every corner and crossing (inl bench, schematic).
