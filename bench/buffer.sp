@@ -12,7 +12,7 @@ rbcol vdd ib_col 10meg
 vin x_src 0 dc 0.62 ac 1 pulse(0.62 0.62 1u 2n 2n 10u 20u)
 rin x_src x 1k
 xc1 x 0 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=13.3 mf=1
-xcatt x 0 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=20 mf=1
+xcatt x 0 sky130_fd_pr__cap_mim_m3_2 w=3.6 l=15 mf=1
 
 * PHASES
 vsh2 sh2_src 0 dc {vdd}
@@ -86,10 +86,10 @@ print pm_deg
 
 * SH2 SETTLING
 * C2 starts at one end of the X range while the buffer follows the new level, then SH2
-* closes for the 200 ns of the frame. RSEL closes with it, as in the frame, so the column
-* settles through the follower while the buffer still drives C2. A second, 1 us sample
-* gives the settled level.
-alter @vrsel[pwl] = [ 0 0 2u 0 2.001u $&supply 3.3u $&supply ]
+* closes for the 200 ns of the frame. RSEL closes two clocks ahead of it, as in the frame,
+* so the column has settled on the held level and the buffer restores C2 while SH2 samples.
+* A second, 1 us sample gives the settled level.
+alter @vrsel[pwl] = [ 0 0 1.8u 0 1.801u $&supply 3.3u $&supply ]
 alter @vsh2[pwl] = [ 0 0 0.5u 0 0.501u $&supply 1.5u $&supply 1.501u 0 2u 0 2.001u $&supply 2.2u $&supply 2.201u 0 2.3u 0 2.301u $&supply 3.3u $&supply ]
 let run = 0
 while run < 8

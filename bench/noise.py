@@ -27,15 +27,26 @@ DARK_OUT = 0.45
 PROBE_FREQUENCY = 50e3
 
 # TERMS
-# Paths are instance paths of the devices, and of the bench's own resistors, in lower case.
-CTIA = r"xpix\.xctia\..*|rbctia|rvref|rfb|rrst"
-CLAMP = r"xpix\.xsh1|rvcl|rsh1"
-SHUNT = r"rdet|rdetcom"
-TRACK = r"xpix\.xbuf\..*|xpix\.xsh2[np]|xpix\.xinv[np]|rbbuf|rsh2"
-READOUT = r"xpix\.xsf|xpix\.xrsel|xcol\..*|rbcol|rrsel"
+# Paths are instance paths of the devices, and of the bench's own resistors, in lower case. A drawn pixel
+# is flat, so its devices are sorted by the nets they touch.
+SCHEMATIC = {"ctia": r"xpix\.xctia\..*", "clamp": r"xpix\.xsh1", "track": r"xpix\.xbuf\..*|xpix\.xsh2[np]|xpix\.xinv[np]",
+             "readout": r"xpix\.xsf|xpix\.xrsel"}
+BENCH = {"ctia": "rbctia|rvref|rfb|rrst", "clamp": "rvcl|rsh1", "shunt": "rdet|rdetcom", "track": "rbbuf|rsh2",
+         "readout": r"xcol\..*|rbcol|rrsel"}
 
-# Every device must fall in exactly one term, so that a renamed or added device stops the bench.
-TERMS = {"ctia": CTIA, "clamp": CLAMP, "shunt": SHUNT, "track": TRACK, "readout": READOUT}
+
+def pixel_view(netlist):
+    """The noise terms of the pixel in the netlist, and the names of BP and BPS as the bench reaches them.
+    Every device must fall in exactly one term, so that a renamed or added device stops the bench."""
+    body = re.search(r"(?ims)^\.subckt\s+pixel\b.*?^\.ends\b", netlist)
+    if not body:
+        raise noise.MeasureError("the netlist holds no pixel")
+    if re.search(r"(?im)^xctia\s", body.group(0)):
+        pixel, bias = SCHEMATIC, "xpix.xctia.bp xpix.xctia.bps"
+    else:
+        pixel, bias = noise.pixel_terms(noise.pixel_devices(netlist), "xpix"), "xpix.xctia_bp xpix.xctia_bps"
+    terms = {name: "|".join(part for part in (pixel.get(name, ""), BENCH[name]) if part) for name in BENCH}
+    return terms, bias
 
 
 def run(folder, name, text):
@@ -65,8 +76,9 @@ def figure(log, name):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     template = (ROOT / "bench/noise.sp").read_text()
+    patterns, bias = pixel_view(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     files = {"@HEADER@": os.environ["SIGNOFF_HEADER"], "@NETLIST@": os.environ["SIGNOFF_NETLIST"], "@ROOT@": str(ROOT),
-             "@DARK@": str(DARK_OUT), "@BIAS@": "xpix.xctia.bp xpix.xctia.bps"}
+             "@DARK@": str(DARK_OUT), "@BIAS@": bias}
     high = "{vdd}"
 
     def deck(state, sh1, sh2, mode, output="col", raw="none.raw"):
@@ -86,11 +98,11 @@ def main():
     # An open SH1 leaves X with no DC level, so while integrating its gate sits 0.2 V above VCL. SH1 is then
     # a resistor of gigaohms, which holds X at VCL for the operating point and is open above the CDS band.
     # The follower and column are read with SH2 closed for the same reason. Their noise does not depend on it.
-    log = run(folder, "conversion", deck("conversion gain while integrating", 0.91, high, 2))
+    log = run(folder, "conversion", deck("conversion gain while integrating", 0.92, high, 2))
     conversion = noise.conversion_gain(figure(log, "transimpedance"), PROBE_FREQUENCY)
 
     states = {
-        "track": ("integrating, SH1 open, SH2 tracking", 0.91, high, "xpix.hold"),
+        "track": ("integrating, SH1 open, SH2 tracking", 0.92, high, "xpix.hold"),
         "clamp": ("clamp, SH1 and SH2 closed", high, high, "xpix.x"),
         "readout": ("readout, RSEL closed", high, high, "col"),
     }
@@ -103,7 +115,7 @@ def main():
 
     # SOURCES AHEAD OF THE SH1 SAMPLE, AND C2 TRACKING
     frequency, devices = spectra["track"]
-    track = noise.group(devices, TERMS)
+    track = noise.group(devices, patterns)
     terms = {
         "ctia": follower_gain ** 2 * noise.cds_variance(frequency, track["ctia"], CDS_DELAY),
         "shunt_leak": follower_gain ** 2 * (noise.cds_variance(frequency, track["shunt"], CDS_DELAY)
@@ -113,12 +125,12 @@ def main():
 
     # CLAMP KT/C ON X
     frequency, devices = spectra["clamp"]
-    clamp = noise.group(devices, TERMS)
+    clamp = noise.group(devices, patterns)
     terms["sh1_ktc"] = (buffer_gain * follower_gain) ** 2 * noise.variance(frequency, clamp["clamp"])
 
     # FOLLOWER, COLUMN AND HOLD LEAKAGE
     frequency, devices = spectra["readout"]
-    readout = noise.group(devices, TERMS)
+    readout = noise.group(devices, patterns)
     terms["follower_column"] = noise.variance(frequency, readout["readout"])
     terms["hold_leak"] = follower_gain ** 2 * 2 * ELECTRON * HOLD_LEAKAGE * HOLD_TIME / HOLD_CAPACITANCE ** 2
 

@@ -1,7 +1,6 @@
 teapix noise: @STATE@
 .include "@HEADER@"
 .include "@NETLIST@"
-.include "@ROOT@/circuit/pixel.spice"
 
 * SUPPLY AND BIASES
 vdd vdd 0 {vdd}
@@ -16,7 +15,7 @@ rbcol vdd ib_col 10meg
 vvref vref_src 0 dc 0.4 ac 0
 rvref vref_src vref 1k
 cvref vref 0 2p
-vvcl vcl_src 0 0.71
+vvcl vcl_src 0 0.72
 rvcl vcl_src vcl 1k
 cvcl vcl 0 2p
 vdetcom detcom_src 0 0.5
@@ -83,7 +82,7 @@ if mode = 0
   let hold = v(xpix.hold)
   let column = v(col)
   echo "low = $&x $&y $&hold $&column"
-  alter vvcl dc = 0.72
+  alter vvcl dc = 0.73
   op
   let x = v(xpix.x)
   let y = v(xpix.y)

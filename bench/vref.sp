@@ -14,7 +14,7 @@ rbcol vdd ib_col 10meg
 vvref vref_src 0 0.4
 rvref vref_src vref 1k
 cvref vref 0 2p
-vvcl vcl_src 0 0.71
+vvcl vcl_src 0 0.72
 rvcl vcl_src vcl 1k
 cvcl vcl 0 2p
 vdetcom detcom_src 0 0.5
@@ -39,7 +39,7 @@ vsh1 sh1_src 0 pwl(0 {vdd} 0.6u {vdd} 0.601u 0)
 rsh1 sh1_src sh1 1k
 vsh2 sh2_src 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0 2.4u 0 2.401u {vdd} 2.6u {vdd} 2.601u 0)
 rsh2 sh2_src sh2 1k
-vrsel rsel_src 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0 2.4u 0 2.401u {vdd})
+vrsel rsel_src 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0 2.2u 0 2.201u {vdd})
 rrsel rsel_src rsel 1k
 
 * PIXEL AND COLUMN

@@ -74,10 +74,11 @@ set devices {
     xbm1    nfet_01v8_lvt 2    0.5  4 b  0    TAIL   D1      X
     xbm2    nfet_01v8_lvt 2    0.5  4 b  0    TAIL   Y       Y
     xinvs   nfet_01v8     0.42 0.15 1 b  0    VSS    SH2B    SH2
-    xmp0    pfet_01v8     2    1    2 t  0.5  VDD    BP      BP
+    xbs     nfet_01v8     0.42 0.15 1 t  0    BP     BPS     RST
+    xm4     pfet_01v8     4    1    4 t  1.0  VDD    NP      BPS
+    xmp0    pfet_01v8     2    1    2 t  0    VDD    BP      BP
     xmp1    pfet_01v8     2    1    1 t  0    VDD    CN      BP
     xmpc    pfet_01v8     0.42 3    1 t  0    VDD    CP      CP
-    xm4     pfet_01v8     4    1    4 t  0    VDD    NP      BPS
     xm3     pfet_01v8     4    0.5  4 t  0    NP     OUT     CP
     xfbp    pfet_01v8_lvt 2    0.35 2 t  0    OUT    P       FBB
     xinvcp  pfet_01v8     0.84 0.15 1 t  0    VDD    FBB     FB
@@ -89,20 +90,15 @@ set devices {
     xaz     nfet_01v8     0.42 0.15 1 t  0    IN     OUT     RST
     xpre    nfet_01v8     0.42 0.15 1 t  0    VREF   P       RST
     xfbn    nfet_01v8_lvt 2    0.15 1 t  0    OUT    P       FB
-    xbs     nfet_01v8     0.42 0.15 1 t  0    BP     BPS     RST
     xsh1    nfet_01v8     0.42 0.15 1 t  0    VCL    X       SH1
     xsh2n   nfet_01v8_lvt 1    0.15 1 t  0    Y      HOLD    SH2
     xrsel   nfet_01v8     1    0.15 1 t  0    SFS    COL     RSEL
 }
 
-# The CTIA's current source holds its gate on BPS through the RST switch xbs.
-set sampled_bias 0
-if {!$sampled_bias} { set devices [string map {BPS BP} $devices] }
-
 # Tracks from the bottom of the channel up. Nets on one track must not overlap.
 set tracks {
-    {CN} {COL} {CP} {HOLD} {IB_BUF} {IB_CTIA} {NN} {RSEL} {SH2B} {TAIL} {X} {NP} {FBB} {D1} {SH2} {VREF}
-    {FB} {IN} {SH1} {Y} {RST} {SFS} {VCL} {P} {BP} {OUT} {BPS}
+    {BP} {CN} {COL} {HOLD} {IB_BUF} {IB_CTIA} {IN} {NN} {RSEL} {TAIL} {VCL} {CP} {SH2B} {Y} {SH2} {NP}
+    {P} {X} {RST} {VREF} {OUT} {SH1} {FB} {FBB} {D1} {SFS} {BPS}
 }
 set index 0
 foreach group $tracks {
@@ -124,10 +120,6 @@ foreach {name type w l nf row first source drain gate} $devices {
     set first [expr {$last_stripe($row) + 1.1 + $first}]
     set origin_x [expr {$first + $nf * $pitch / 2.0}]
     set pmos [string match pfet* $type]
-    if {$name == "xbs" && !$sampled_bias} {
-        set last_stripe($row) [expr {$first + $nf * $pitch}]
-        continue
-    }
     if {$row == "b"} {
         set origin_y [expr {$bottom_diff + $w / 2.0 + 0.155}]
         set stripe_low $bottom_diff
@@ -259,7 +251,7 @@ foreach net [array names track_span] {
 
 # RAILS AND TAPS
 # One substrate tap row under the VSS rail, one n-well tap row under the VDD rail.
-r m1 0 [lindex $rail_vss 0] $width [lindex $rail_vss 1]
+r m1 -0.9 [lindex $rail_vss 0] $width [lindex $rail_vss 1]
 r psd 0.3 0.1 [expr {$width - 0.3}] 0.5
 r li 0.4 0.13 [expr {$width - 0.4}] 0.47
 r psc 0.5 0.215 [expr {$width - 0.5}] 0.385
@@ -275,6 +267,13 @@ r psd [expr {$split + 0.6}] [expr {$vdd_low + 0.1}] [expr {$width - 0.9}] [expr 
 r li [expr {$split + 0.7}] [expr {$vdd_low + 0.13}] [expr {$width - 1.0}] [expr {$vdd_low + 0.47}]
 r psc [expr {$split + 0.8}] [expr {$vdd_low + 0.215}] [expr {$width - 1.1}] [expr {$vdd_low + 0.385}]
 r mcon [expr {$split + 0.9}] [expr {$vdd_low + 0.215}] [expr {$width - 1.2}] [expr {$vdd_low + 0.385}]
+
+# xbs, alone at the left end of the top row, takes its tap from a strap down the left edge.
+r m1 -0.9 0 -0.3 [expr {$vdd_low + 0.6}]
+r psd -0.85 [expr {$top_diff - 0.9}] -0.35 [expr {$top_diff - 0.1}]
+r li -0.82 [expr {$top_diff - 0.87}] -0.38 [expr {$top_diff - 0.13}]
+r psc -0.75 [expr {$top_diff - 0.8}] -0.45 [expr {$top_diff - 0.2}]
+r mcon -0.75 [expr {$top_diff - 0.8}] -0.45 [expr {$top_diff - 0.2}]
 r nwell $pmos_left $nwell_bottom $pmos_right [expr {$vdd_low + 0.9}]
 r nsd [expr {$pmos_left + 0.4}] [expr {$vdd_low + 0.1}] [expr {$pmos_right - 0.4}] [expr {$vdd_low + 0.5}]
 r li [expr {$pmos_left + 0.5}] [expr {$vdd_low + 0.13}] [expr {$pmos_right - 0.5}] [expr {$vdd_low + 0.47}]
@@ -301,47 +300,45 @@ proc drop_vss {x} {
     via2 $x 0.3
 }
 
-# CL and C1
-set x1 9.0
-set y1 13.2
-place cap_mim_m3_1 $x1 $y1 w 3.6 l 13.3 end_spacing 1.6
-place cap_mim_m3_2 [expr {$x1 - 2.275}] $y1 flipped w 3.6 l 13.3
-r m4 3.5 19.9 4.4 20.6
-via3 3.8 $track_y(OUT)
-drop OUT 3.8
-r m3 10.6 0.0 11.4 [expr {$y1 - 6.5}]
-drop_vss 11.0
-
 # C2 and Catt
-set x2 24.0
+set x2 18.0
 set y2 12.5
 place cap_mim_m3_1 $x2 $y2 w 3.6 l 13.3 end_spacing 1.6
-place cap_mim_m3_2 [expr {$x2 - 2.275}] $y2 flipped w 3.6 l 20
-r m4 18.3 0.0 19.0 [expr {$y2 - 10.0}]
-via3 18.6 0.3
-drop_vss 18.6
-r m3 25.6 [expr {$track_y(HOLD) - 0.3}] 32.1 [expr {$track_y(HOLD) + 0.3}]
-drop HOLD 31.8
+place cap_mim_m3_2 [expr {$x2 - 2.275}] $y2 flipped w 3.6 l 15
+r m4 12.4 0.0 13.1 [expr {$y2 - 7.5}]
+via3 12.75 0.3
+drop_vss 12.75
+drop HOLD 19.6
 
-# X joins the two upper plates above the stacks
-r m5 6.35 19.0 9.79 26.2
-r m5 21.35 22.0 24.79 26.2
-r m5 6.35 24.6 24.79 26.2
-via4 12.0 25.4
-via3 12.0 25.4
-r m3 11.7 25.1 14.6 25.7
-r m3 14.0 $track_y(X) 14.6 25.7
-drop X 14.3
+# CL and C1
+set x1 30.0
+set y1 13.5
+place cap_mim_m3_1 $x1 $y1 w 3.6 l 13.3 end_spacing 1.6
+place cap_mim_m3_2 [expr {$x1 - 2.275}] $y1 flipped w 3.6 l 13.3
+via3 24.4 $track_y(OUT)
+drop OUT 24.4
+r m3 31.6 0.0 32.4 [expr {$y1 - 6.5}]
+drop_vss 32.0
+
+# X joins the two upper plates above the stacks, clear of the held bias at the left
+r m5 15.35 19.0 18.79 26.2
+r m5 27.35 19.0 30.79 26.2
+r m5 15.35 24.6 30.79 26.2
+via4 22.7 25.4
+via3 22.7 25.4
+r m3 22.4 $track_y(X) 23.0 25.7
+drop X 22.7
 
 # Cint
-set x3 41.0
-set y3 17.0
+set x3 40.0
+set y3 15.5
 place cap_mim_m3_1 $x3 $y3 w 2.3 l 2.3
-r m4 37.1 [expr {$track_y(IN) - 0.3}] 39.5 [expr {$y3 - 0.4}]
-via3 37.4 $track_y(IN)
-drop IN 37.4
-r m3 42.0 [expr {$y3 + 1.0}] 44.69 [expr {$track_y(P) + 0.3}]
-drop P 44.39
+r m4 35.2 [expr {$track_y(IN) - 0.3}] 35.8 15.3
+r m4 35.2 14.7 38.6 15.3
+via3 35.5 $track_y(IN)
+drop IN 35.5
+r m3 41.5 [expr {$track_y(P) - 0.3}] 42.5 [expr {$track_y(P) + 0.3}]
+drop P 42.15
 
 # PORTS
 proc pin {net layer x1 y1 x2 y2} {

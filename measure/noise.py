@@ -128,3 +128,41 @@ def electrons(read_mv, volts_per_electron):
     if not (math.isfinite(read_mv) and read_mv >= 0 and math.isfinite(volts_per_electron) and volts_per_electron > 0):
         raise MeasureError(f"bad noise {read_mv} mV or conversion gain {volts_per_electron} V/e-")
     return 1e-3 * read_mv / volts_per_electron
+
+
+# Pixel nets that mark a device's term in a flat, extracted pixel, in order of precedence. A device
+# touching none of them belongs to the integrator.
+PIXEL_NETS = (("clamp", {"sh1", "vcl"}), ("readout", {"sfs", "col", "rsel"}),
+              ("track", {"sh2", "sh2b", "y", "ib_buf", "xbuf_d1", "xbuf_tail"}))
+CTIA_NETS = {"in", "out", "ib_ctia", "vref", "rst", "fb"}
+
+
+def pixel_devices(netlist, name="pixel"):
+    """MOSFETs of a flat subcircuit, as {instance: set of its four nets}, all in lower case."""
+    body = re.search(rf"(?ims)^\.subckt\s+{name}\b.*?$(.*?)^\.ends\b", netlist)
+    if not body:
+        raise MeasureError(f"no subcircuit {name} in the netlist")
+    devices = {}
+    for line in body.group(1).splitlines():
+        fields = line.lower().split()
+        if len(fields) >= 6 and fields[0].startswith("x") and re.match(r"sky130_fd_pr__[np]fet", fields[5]):
+            devices[fields[0]] = set(fields[1:5])
+        elif fields and fields[0].startswith("x") and not (len(fields) >= 4 and fields[3].startswith("sky130_fd_pr__cap")):
+            raise MeasureError(f"unexpected instance in {name}: {line.strip()}")
+    if not devices:
+        raise MeasureError(f"no transistors in {name}")
+    return devices
+
+
+def pixel_terms(devices, instance):
+    """Regular expressions on device paths for each noise term of a flat pixel, from the nets each device
+    touches."""
+    members = {"ctia": [], "clamp": [], "track": [], "readout": []}
+    for device, nets in devices.items():
+        owner = next((term for term, marks in PIXEL_NETS if nets & marks), None)
+        if owner is None:
+            if not nets & CTIA_NETS and not any(net.startswith("xctia_") for net in nets):
+                raise MeasureError(f"device {device} touches no net of the pixel: {sorted(nets)}")
+            owner = "ctia"
+        members[owner].append(re.escape(f"{instance}.{device}"))
+    return {term: "|".join(paths) for term, paths in members.items()}

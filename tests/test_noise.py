@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure.noise import (BOLTZMANN, ELECTRON, MeasureError, cds_transfer, cds_variance, conversion_gain, device_spectra,
-                           electrons, group, ktc, read_raw, total_mv, variance)
+                           electrons, group, ktc, pixel_devices, pixel_terms, read_raw, total_mv, variance)
 
 FREQUENCY = np.logspace(0, 11, 2201)
 
@@ -134,3 +134,37 @@ def test_bad_conversion_input_fails(transimpedance, frequency):
 def test_bad_electron_input_fails(read_mv, gain):
     with pytest.raises(MeasureError):
         electrons(read_mv, gain)
+
+
+FLAT_PIXEL = """* pixel, extracted
+.subckt pixel IN VREF VCL IB_CTIA IB_BUF RST FB SH1 SH2 RSEL COL VDD VSS
+X0 VDD hold sfs VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+X1 xctia_p RST VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X2 x SH1 VCL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X3 xbuf_d1 x xbuf_tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5
+X4 xctia_bps RST xctia_bp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X5 x out sky130_fd_pr__cap_mim_m3_2 l=13.3 w=3.6
+C0 x VSS 1e-15
+.ends pixel
+"""
+
+
+def test_flat_pixel_devices_fall_in_their_terms():
+    devices = pixel_devices(FLAT_PIXEL)
+    assert sorted(devices) == ["x0", "x1", "x2", "x3", "x4"]
+    terms = pixel_terms(devices, "xpix")
+    spectra = {f"xpix.x{index}": np.full(2, 1.0 + index) for index in range(5)}
+    sums = group(spectra, terms)
+    assert sums["readout"] == pytest.approx([1.0, 1.0])
+    assert sums["ctia"] == pytest.approx([4.0 + 25.0] * 2)
+    assert sums["clamp"] == pytest.approx([9.0] * 2)
+    assert sums["track"] == pytest.approx([16.0] * 2)
+
+
+def test_flat_pixel_without_a_known_net_or_subcircuit_fails():
+    with pytest.raises(MeasureError):
+        pixel_terms({"x9": {"a", "b", "vss", "vdd"}}, "xpix")
+    with pytest.raises(MeasureError):
+        pixel_devices(FLAT_PIXEL.replace(".subckt pixel", ".subckt other"))
+    with pytest.raises(MeasureError):
+        pixel_devices(FLAT_PIXEL.replace("X1 xctia_p RST VREF VSS sky130_fd_pr__nfet_01v8", "X1 xctia_p RST VREF VSS mystery"))
