@@ -99,3 +99,18 @@ CTIA noise from the current source's bias chain
 -----------------------------------------------
 
 The CTIA term of the noise estimate was 0.83 mV at fast_hot and 85 C, and about 73 % of its variance came from the unfiltered mirror chain (xmb0, xmb1, xmp0) that biased xm4. xm4's gate is now the node BPS, sampled from BP by the nfet switch xbs on RST, so the chain's noise is frozen with the sample while integrating and the CDS removes it. The ctia and noise benches hold BPS with a DC-only path from BP, since the open switch leaves it no DC level. With Catt at 151 fF as well, the estimate at 85 C is 0.46 mV (108 e-) at tt, 0.42 mV (120 e-) at slow_cold and 0.51 mV (98 e-) at fast_hot, with the CTIA term at 0.23 to 0.32 mV (noise bench, schematic estimate). The held gate's injection raises OUT's starting level by 13 to 19 mV, and OUT keeps at least 111 mV to its window at every corner and crossing (inl bench, schematic).
+
+CTIA gain lost to the held gate's wiring
+----------------------------------------
+
+In the first drawing the BPS track ran beside the OUT track across the channel and took 2.9 fF from OUT, against about 80 fF on the held gate. OUT then moved xm4's current through its own gate, and the CTIA's open-loop gain at 50 kHz fell from 821 (schematic) to 32 (extracted, tt, 85 C), which lowered the column conversion gain by a third. xbs now sits at the left end of the top row beside xm4, BPS is the topmost track and spans only those two devices, and no capacitor or track of a moving net lies over them. BPS keeps less than 0.01 fF to OUT and X, and the gain is 746 (noise bench's conversion deck, extracted, tt, 85 C).
+
+Conversion gain of the drawn pixel
+----------------------------------
+
+The drawn pixel couples IN to OUT, P and nodes that follow OUT by about 3 fF in all, so the integrator works on about 15 fF instead of 12 fF and the column conversion gain at tt and 85 C is 3.85 uV/e- against 4.96 uV/e- on the schematic (noise bench, `signoff sim signoff/teapix.toml noise`, extracted and with `--schematic`). That lowers the full-scale column and left the input-referred noise at 138 e- at slow_cold with Catt at 151 fF. Catt became 114 fF and VCL 0.72 V, which gives 116, 127 and 109 e- at tt, slow_cold and fast_hot (0.45, 0.41 and 0.49 mV) and keeps at least 54 mV of column margin at the three corners and the four crossings on the drawn pixel. On the schematic alone the full scale at ff, 85 C, 1.7 V would now pass the column window top by 6 mV, so the window holds only with the drawn pixel's integrating capacitance.
+
+Column kick inside the SH2 sample
+---------------------------------
+
+With RSEL closing together with SH2, the column charging through the follower took charge from C2 inside the 200 ns sample, and the buffer had not restored it when SH2 opened near the top of its range. INL on the drawn pixel at slow_cold rose to 0.62 %. RSEL now closes two clocks before SH2, so the column has settled on the held level before the sample, and INL is at most 0.45 % over the three corners and the four crossings (inl bench, extracted).
