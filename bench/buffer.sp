@@ -12,7 +12,7 @@ rbcol vdd ib_col 10meg
 vin x_src 0 dc 0.62 ac 1 pulse(0.62 0.62 1u 2n 2n 10u 20u)
 rin x_src x 1k
 xc1 x 0 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=13.3 mf=1
-xcatt x 0 sky130_fd_pr__cap_mim_m3_2 w=3.6 l=15 mf=1
+xcatt x 0 sky130_fd_pr__cap_mim_m3_2 w=3.6 l=14 mf=1
 
 * PHASES
 vsh2 sh2_src 0 dc {vdd}

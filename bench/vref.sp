@@ -57,7 +57,9 @@ let k = 0
 while k < 3
   let level = reference[k]
   alter vvref dc = $&level
-  tran 1n 3.2u
+  * A 1 ns step leaves errors of up to 1.2 mV in the difference on the drawn pixel, against
+  * 0.27 mV converged at 0.25 ns and 0.1 ns.
+  tran 0.25n 3.2u
   meas tran col_reset find v(col) at=0.49u
   meas tran col_frame find v(col) at=3.2u
   let cds[k] = col_frame - col_reset

@@ -6,7 +6,7 @@ xcl OUT VSS sky130_fd_pr__cap_mim_m3_1 w=3.6 l=13.3 mf=1 $ 100 fF, sets the CTIA
 
 * TIME-DELAYED CDS
 xc1 X OUT sky130_fd_pr__cap_mim_m3_2 w=3.6 l=13.3 mf=1 $ 100 fF series capacitor on the upper MIM, stacked over CL on OUT
-xcatt X VSS sky130_fd_pr__cap_mim_m3_2 w=3.6 l=15 mf=1 $ 114 fF on the upper MIM, so that the drawn pixel's low-C full scale fits the column window at 1.7 V
+xcatt X VSS sky130_fd_pr__cap_mim_m3_2 w=3.6 l=14 mf=1 $ 106 fF on the upper MIM, so that the drawn pixel's low-C full scale fits the column window at 1.7 V
 xsh1 X SH1 VCL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, minimum size for low injection
 xbuf X Y IB_BUF VDD VSS buffer
 xsh2n HOLD SH2 Y VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sample gate, LVT pair conducts across 0.62 to 1.28 V

@@ -114,3 +114,13 @@ Column kick inside the SH2 sample
 ---------------------------------
 
 With RSEL closing together with SH2, the column charging through the follower took charge from C2 inside the 200 ns sample, and the buffer had not restored it when SH2 opened near the top of its range. INL on the drawn pixel at slow_cold rose to 0.62 %. RSEL now closes two clocks before SH2, so the column has settled on the held level before the sample, and INL is at most 0.45 % over the three corners and the four crossings (inl bench, extracted).
+
+Reference shift at the time step's resolution
+---------------------------------------------
+
+On the drawn pixel the vref bench read 1.44 mV at ss, -40 C, 1.7 V with low R and C, against 0.18 mV on the schematic. The same deck gave 0.27 mV with a 0.25 ns and with a 0.1 ns time step, so the figure was the error of the 1 ns step in a difference of two transients, not a circuit effect. The bench now steps at 0.25 ns, and the shift is at most 0.28 mV at the three corners and the four crossings (vref bench, extracted). The inl bench moves by 0.02 % between the two steps and keeps 1 ns.
+
+Catt for the noise in electrons
+-------------------------------
+
+With Catt at 114 fF the drawn pixel's noise was 127 e- at slow_cold against the 128 e- target. Catt is now 106 fF, which gives 115, 125 and 107 e- (0.45, 0.42 and 0.49 mV) at tt, slow_cold and fast_hot, with at least 54.6 mV of column margin at the three corners and the four crossings and INL of at most 0.54 % (noise and inl benches, extracted).

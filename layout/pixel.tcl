@@ -304,8 +304,8 @@ proc drop_vss {x} {
 set x2 18.0
 set y2 12.5
 place cap_mim_m3_1 $x2 $y2 w 3.6 l 13.3 end_spacing 1.6
-place cap_mim_m3_2 [expr {$x2 - 2.275}] $y2 flipped w 3.6 l 15
-r m4 12.4 0.0 13.1 [expr {$y2 - 7.5}]
+place cap_mim_m3_2 [expr {$x2 - 2.275}] $y2 flipped w 3.6 l 14
+r m4 12.4 0.0 13.1 [expr {$y2 - 7.0}]
 via3 12.75 0.3
 drop_vss 12.75
 drop HOLD 19.6
