@@ -59,8 +59,9 @@ set bottom_diff 1.3
 set channel_base 6.3
 set track_pitch 0.56
 
-# name type w l nf row first_stripe_x source drain gate
-# Fingers alternate source and drain from the left, so even stripes are sources.
+# name type w l nf row extra_gap source drain gate
+# Fingers alternate source and drain from the left, so even stripes are sources. Devices follow each
+# other along their row, with the extra gap (um) added before a device.
 set devices {
     xmb0    nfet_01v8     1    2    1 b  0.5  VSS    IB_CTIA IB_CTIA
     xmb1    nfet_01v8     1    2    1 b  0    VSS    BP      IB_CTIA
@@ -68,7 +69,7 @@ set devices {
     xmnc    nfet_01v8     0.42 8    1 b  0    VSS    CN      CN
     xm1     nfet_01v8     2    0.5  4 b  0    VSS    NN      IN
     xm2     nfet_01v8     4    0.5  4 b  0    NN     OUT     CN
-    xinvc   nfet_01v8     0.42 0.15 1 b  0.5    VSS    FBB     FB
+    xinvc   nfet_01v8     0.42 0.15 1 b  0.5  VSS    FBB     FB
     xmd     nfet_01v8     2    1    2 b  0    VSS    IB_BUF  IB_BUF
     xmt     nfet_01v8     4    1    2 b  0    VSS    TAIL    IB_BUF
     xbm1    nfet_01v8_lvt 2    0.5  4 b  0    TAIL   D1      X
@@ -82,7 +83,7 @@ set devices {
     xm3     pfet_01v8     4    0.5  4 t  0    NP     OUT     CP
     xfbp    pfet_01v8_lvt 2    0.35 2 t  0    OUT    P       FBB
     xinvcp  pfet_01v8     0.84 0.15 1 t  0    VDD    FBB     FB
-    xbm3    pfet_01v8_lvt 2    1    1 t  0.45    VDD    D1      D1
+    xbm3    pfet_01v8_lvt 2    1    1 t  0.45 VDD    D1      D1
     xbm4    pfet_01v8_lvt 2    1    1 t  0    VDD    Y       D1
     xsh2p   pfet_01v8_lvt 2    0.35 1 t  0    Y      HOLD    SH2B
     xinvsp  pfet_01v8     0.84 0.15 1 t  0    VDD    SH2B    SH2
@@ -95,7 +96,9 @@ set devices {
     xrsel   nfet_01v8     1    0.15 1 t  0    SFS    COL     RSEL
 }
 
-# Tracks from the bottom of the channel up. Nets on one track must not overlap.
+# Tracks from the bottom of the channel up. Nets on one track must not overlap. Where a top-row stub
+# passes a bottom-row stub, its net's track lies above the other's. BPS, the held gate of xm4, is the
+# topmost track and spans only xbs and xm4, so that no moving net runs beside it.
 set tracks {
     {BP} {CN} {COL} {HOLD} {IB_BUF} {IB_CTIA} {IN} {NN} {RSEL} {TAIL} {VCL} {CP} {SH2B} {Y} {SH2} {NP}
     {P} {X} {RST} {VREF} {OUT} {SH1} {FB} {FBB} {D1} {SFS} {BPS}
