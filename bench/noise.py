@@ -18,7 +18,6 @@ CDS_DELAY = 2.0e-6
 CLOCK = 100e-9
 HOLD_TIME = (32 - 26 + round((0.75 - 0.05) / 5e-3)) * CLOCK
 HOLD_CAPACITANCE = 100e-15
-ELECTRON = 1.602176634e-19
 
 # The shot noise of C2's leakage over the hold is not simulated. It is bounded by the most leakage that
 # the hold may have (5 pA at fast_hot).
@@ -132,7 +131,7 @@ def main():
     frequency, devices = spectra["readout"]
     readout = noise.group(devices, patterns)
     terms["follower_column"] = noise.variance(frequency, readout["readout"])
-    terms["hold_leak"] = follower_gain ** 2 * 2 * ELECTRON * HOLD_LEAKAGE * HOLD_TIME / HOLD_CAPACITANCE ** 2
+    terms["hold_leak"] = follower_gain ** 2 * 2 * noise.ELECTRON * HOLD_LEAKAGE * HOLD_TIME / HOLD_CAPACITANCE ** 2
 
     print(f"buffer_gain = {buffer_gain:.4f}")
     print(f"follower_gain = {follower_gain:.4f}")
