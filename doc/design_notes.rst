@@ -124,3 +124,5 @@ Catt for the noise in electrons
 -------------------------------
 
 With Catt at 114 fF the drawn pixel's noise was 127 e- at slow_cold against the 128 e- target. Catt is now 106 fF, which gives 115, 125 and 107 e- (0.45, 0.42 and 0.49 mV) at tt, slow_cold and fast_hot, with at least 54.6 mV of column margin at the three corners and the four crossings and INL of at most 0.54 % (noise and inl benches, extracted).
+
+With Catt at 106 fF the schematic alone would pass the column window top by 18 mV at ff, 85 C, 1.7 V (inl bench with `--schematic`), while the drawn pixel keeps 91 mV there. The column window therefore holds on the extracted pixel only, which is the netlist that every bench using the pixel simulates.
