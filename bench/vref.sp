@@ -14,7 +14,7 @@ rbcol vdd ib_col 10meg
 vvref vref_src 0 0.4
 rvref vref_src vref 1k
 cvref vref 0 2p
-vvcl vcl_src 0 0.7
+vvcl vcl_src 0 0.72
 rvcl vcl_src vcl 1k
 cvcl vcl 0 2p
 vdetcom detcom_src 0 0.5
@@ -39,7 +39,7 @@ vsh1 sh1_src 0 pwl(0 {vdd} 0.6u {vdd} 0.601u 0)
 rsh1 sh1_src sh1 1k
 vsh2 sh2_src 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0 2.4u 0 2.401u {vdd} 2.6u {vdd} 2.601u 0)
 rsh2 sh2_src sh2 1k
-vrsel rsel_src 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0 2.7u 0 2.701u {vdd})
+vrsel rsel_src 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0 2.2u 0 2.201u {vdd})
 rrsel rsel_src rsel 1k
 
 * PIXEL AND COLUMN
@@ -57,7 +57,9 @@ let k = 0
 while k < 3
   let level = reference[k]
   alter vvref dc = $&level
-  tran 1n 3.2u
+  * A 1 ns step leaves errors of up to 1.2 mV in the difference on the drawn pixel, against
+  * 0.27 mV converged at 0.25 ns and 0.1 ns.
+  tran 0.25n 3.2u
   meas tran col_reset find v(col) at=0.49u
   meas tran col_frame find v(col) at=3.2u
   let cds[k] = col_frame - col_reset

@@ -87,3 +87,42 @@ Offset spread at fast_hot with mismatch
 ---------------------------------------
 
 The 12-seed mismatch run was also run at fast_hot, where the LSB is largest, to show the rounding unit there. The worst seed's residual was 13.0 mV and 10 of 12 seeds missed 1.5 mV, with a pre-trim sigma of 31.7 mV against 4.7 mV at tt. The residual at the reset level stays small, but the full-scale residual does not. At the fast_hot reset column (0.28 V) the preamp pair keeps only 7 to 60 mV of saturation margin over the seeds, so its gain there differs from its gain at full scale, and the code found at the reset level no longer cancels the offset at full scale. The search windows of the first bench (10 and 40 mV) were also too narrow for two of these seeds, which stopped the bench. They are now 40 and 120 mV, with 14 bisection steps. The row offset_rounding keeps this run in CI and is on the pending list. The likely fix is a lower preamp output common mode (more drain headroom for the pair) or a lower column reset level at fast_hot.
+
+Column window at fast and hot with 1.7 V
+----------------------------------------
+
+The column must hold the dark level at slow and cold and the low-capacitance full scale at fast and hot with 1.7 V, inside 0.10 V to VDD - 1.05 V with 50 mV to spare at each end. The follower's gate-source voltage at 2 uA moves 127 mV from ss, -40 C to ff, 85 C (0.153 V against 0.280 V of column reset level), and the full scale at 9.9 fF of Cint was 0.40 V, so the 0.45 V left between the two margins could not hold both. The charge that C2 lost when RSEL closed (23 to 34 mV) only shifted the frame below the reset level. A wider follower raised the reset level, but its larger gate took more charge from C2 (60 to 93 mV with W 20, L 1) and lowered the dark frame.
+
+RSEL now closes with SH2, two clocks before SH2 opens, so the follower and the column settle while the buffer still drives C2, and the frame is held in the same state as the reset level. The dark CDS output is within 10 mV of zero instead of -23 to -34 mV. Catt became 151 fF (OUT to X gain from 0.50 to 0.40), which takes the full scale at the column to 0.31 V at ff, 85 C, 1.7 V, and VCL became 0.71 V to centre the range. The least column margin over the three locked corners and the four crossings is 54.7 mV, at ss, -40 C, 1.7 V with low R and C (inl bench, schematic; `signoff sim crossings/teapix_crossings.toml inl --corner tt,slow_cold,fast_hot,ss_cold_1v9,ff_hot_1v7,ss_cold_1v7_low_rc,ff_hot_1v9_high_rc`). INL there rose from 0.34 % to 0.47 %, and the SH2 settling error with RSEL closing during the sample is at most 0.76 mV (buffer bench, slow_cold). The column conversion gain is about 0.8 of what it was, so the input-referred noise in electrons rises for the terms after X.
+
+CTIA noise from the current source's bias chain
+-----------------------------------------------
+
+The CTIA term of the noise estimate was 0.83 mV at fast_hot and 85 C, and about 73 % of its variance came from the unfiltered mirror chain (xmb0, xmb1, xmp0) that biased xm4. xm4's gate is now the node BPS, sampled from BP by the nfet switch xbs on RST, so the chain's noise is frozen with the sample while integrating and the CDS removes it. The ctia and noise benches hold BPS with a DC-only path from BP, since the open switch leaves it no DC level. With Catt at 151 fF as well, the estimate at 85 C is 0.46 mV (108 e-) at tt, 0.42 mV (120 e-) at slow_cold and 0.51 mV (98 e-) at fast_hot, with the CTIA term at 0.23 to 0.32 mV (noise bench, schematic estimate). The held gate's injection raises OUT's starting level by 13 to 19 mV, and OUT keeps at least 111 mV to its window at every corner and crossing (inl bench, schematic).
+
+CTIA gain lost to the held gate's wiring
+----------------------------------------
+
+In the first drawing the BPS track ran beside the OUT track across the channel and took 2.9 fF from OUT, against about 80 fF on the held gate. OUT then moved xm4's current through its own gate, and the CTIA's open-loop gain at 50 kHz fell from 821 (schematic) to 32 (extracted, tt, 85 C), which lowered the column conversion gain by a third. xbs now sits at the left end of the top row beside xm4, BPS is the topmost track and spans only those two devices, and no capacitor or track of a moving net lies over them. BPS keeps less than 0.01 fF to OUT and X, and the gain is 746 (noise bench's conversion deck, extracted, tt, 85 C).
+
+Conversion gain of the drawn pixel
+----------------------------------
+
+The drawn pixel couples IN to OUT, P and nodes that follow OUT by about 3 fF in all, so the integrator works on about 15 fF instead of 12 fF and the column conversion gain at tt and 85 C is 3.85 uV/e- against 4.96 uV/e- on the schematic (noise bench, `signoff sim signoff/teapix.toml noise`, extracted and with `--schematic`). That lowers the full-scale column and left the input-referred noise at 138 e- at slow_cold with Catt at 151 fF. Catt became 114 fF and VCL 0.72 V, which gives 116, 127 and 109 e- at tt, slow_cold and fast_hot (0.45, 0.41 and 0.49 mV) and keeps at least 54 mV of column margin at the three corners and the four crossings on the drawn pixel. On the schematic alone the full scale at ff, 85 C, 1.7 V would now pass the column window top by 6 mV, so the window holds only with the drawn pixel's integrating capacitance.
+
+Column kick inside the SH2 sample
+---------------------------------
+
+With RSEL closing together with SH2, the column charging through the follower took charge from C2 inside the 200 ns sample, and the buffer had not restored it when SH2 opened near the top of its range. INL on the drawn pixel at slow_cold rose to 0.62 %. RSEL now closes two clocks before SH2, so the column has settled on the held level before the sample, and INL is at most 0.45 % over the three corners and the four crossings (inl bench, extracted).
+
+Reference shift at the time step's resolution
+---------------------------------------------
+
+On the drawn pixel the vref bench read 1.44 mV at ss, -40 C, 1.7 V with low R and C, against 0.18 mV on the schematic. The same deck gave 0.27 mV with a 0.25 ns and with a 0.1 ns time step, so the figure was the error of the 1 ns step in a difference of two transients, not a circuit effect. The bench now steps at 0.25 ns, and the shift is at most 0.28 mV at the three corners and the four crossings (vref bench, extracted). The inl bench moves by 0.02 % between the two steps and keeps 1 ns.
+
+Catt for the noise in electrons
+-------------------------------
+
+With Catt at 114 fF the drawn pixel's noise was 127 e- at slow_cold against the 128 e- target. Catt is now 106 fF, which gives 115, 125 and 107 e- (0.45, 0.42 and 0.49 mV) at tt, slow_cold and fast_hot, with at least 54.6 mV of column margin at the three corners and the four crossings and INL of at most 0.54 % (noise and inl benches, extracted).
+
+With Catt at 106 fF the schematic alone would pass the column window top by 18 mV at ff, 85 C, 1.7 V (inl bench with `--schematic`), while the drawn pixel keeps 91 mV there. The column window therefore holds on the extracted pixel only, which is the netlist that every bench using the pixel simulates.

@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from measure.noise import (BOLTZMANN, MeasureError, cds_transfer, cds_variance, device_spectra, group, ktc, read_raw,
-                           total_mv, variance)
+from measure.noise import (BOLTZMANN, ELECTRON, MeasureError, cds_transfer, cds_variance, conversion_gain, device_spectra,
+                           electrons, group, ktc, pixel_devices, pixel_terms, read_raw, total_mv, variance)
 
 FREQUENCY = np.logspace(0, 11, 2201)
 
@@ -109,3 +109,62 @@ def test_truncated_raw_fails():
     text = raw_text({"onoise_r1": np.ones(4)}, 4)
     with pytest.raises(MeasureError):
         read_raw(text.rsplit("\n", 3)[0])
+
+
+def test_conversion_gain_of_an_integrator():
+    # 12 fF followed by a gain of 0.44: one electron moves the column by 0.44 * 13.35 uV.
+    frequency, capacitance, gain = 50e3, 12e-15, 0.44
+    transimpedance = gain / (2 * math.pi * frequency * capacitance)
+    assert conversion_gain(transimpedance, frequency) == pytest.approx(gain * ELECTRON / capacitance, rel=1e-9)
+    assert conversion_gain(transimpedance, frequency) == pytest.approx(5.874e-6, rel=1e-3)
+
+
+def test_electrons_of_a_column_noise():
+    assert electrons(0.80, 0.44 * 13.35e-6) == pytest.approx(136.2, rel=1e-3)
+    assert electrons(0.40, 0.44 * 13.35e-6) == pytest.approx(68.1, rel=1e-3)
+
+
+@pytest.mark.parametrize("transimpedance, frequency", [(0.0, 50e3), (-1e6, 50e3), (1e6, 0.0), (float("nan"), 50e3)])
+def test_bad_conversion_input_fails(transimpedance, frequency):
+    with pytest.raises(MeasureError):
+        conversion_gain(transimpedance, frequency)
+
+
+@pytest.mark.parametrize("read_mv, gain", [(-0.1, 5e-6), (0.8, 0.0), (float("nan"), 5e-6), (0.8, float("inf"))])
+def test_bad_electron_input_fails(read_mv, gain):
+    with pytest.raises(MeasureError):
+        electrons(read_mv, gain)
+
+
+FLAT_PIXEL = """* pixel, extracted
+.subckt pixel IN VREF VCL IB_CTIA IB_BUF RST FB SH1 SH2 RSEL COL VDD VSS
+X0 VDD hold sfs VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5
+X1 xctia_p RST VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X2 x SH1 VCL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X3 xbuf_d1 x xbuf_tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5
+X4 xctia_bps RST xctia_bp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X5 x out sky130_fd_pr__cap_mim_m3_2 l=13.3 w=3.6
+C0 x VSS 1e-15
+.ends pixel
+"""
+
+
+def test_flat_pixel_devices_fall_in_their_terms():
+    devices = pixel_devices(FLAT_PIXEL)
+    assert sorted(devices) == ["x0", "x1", "x2", "x3", "x4"]
+    terms = pixel_terms(devices, "xpix")
+    spectra = {f"xpix.x{index}": np.full(2, 1.0 + index) for index in range(5)}
+    sums = group(spectra, terms)
+    assert sums["readout"] == pytest.approx([1.0, 1.0])
+    assert sums["ctia"] == pytest.approx([4.0 + 25.0] * 2)
+    assert sums["clamp"] == pytest.approx([9.0] * 2)
+    assert sums["track"] == pytest.approx([16.0] * 2)
+
+
+def test_flat_pixel_without_a_known_net_or_subcircuit_fails():
+    with pytest.raises(MeasureError):
+        pixel_terms({"x9": {"a", "b", "vss", "vdd"}}, "xpix")
+    with pytest.raises(MeasureError):
+        pixel_devices(FLAT_PIXEL.replace(".subckt pixel", ".subckt other"))
+    with pytest.raises(MeasureError):
+        pixel_devices(FLAT_PIXEL.replace("X1 xctia_p RST VREF VSS sky130_fd_pr__nfet_01v8", "X1 xctia_p RST VREF VSS mystery"))
