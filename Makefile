@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout crossings test pytest signoff channel-plot clean
+.PHONY: all rtl layout crossings offset-seeds test pytest signoff channel-plot clean
 
 all: rtl
 
@@ -31,6 +31,19 @@ CROSSING_BENCHES := ctia buffer inl vref noise offset channel
 
 crossings: rtl layout
 	signoff sim crossings/teapix_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0
+
+# OFFSET SEEDS
+# The offset bench with 40 mismatch seeds at each locked corner, outside CI, and the recorded table.
+SEED_CORNERS := tt slow_cold fast_hot
+SEEDS := 40
+
+offset-seeds: rtl layout
+	@for corner in $(SEED_CORNERS); do \
+		echo "== offset, $(SEEDS) seeds at $$corner"; \
+		signoff sim signoff/teapix.toml offset --samples $(SEEDS) --corner $$corner --out build/signoff/seeds-$$corner -j 2; \
+	done
+	$(PYTHON) measure/seeds.py --seeds $(SEEDS) --output doc/offset_seeds.rst \
+		$(foreach corner,$(SEED_CORNERS),$(corner)=build/signoff/seeds-$(corner))
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,197 @@
+import argparse
+import csv
+import math
+import re
+import sys
+from datetime import datetime, timezone
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure.runlog import NUMBER  # noqa: E402
+
+LIMIT_MV = 1.5
+FIGURES = ("code", "residual_reset_mv", "residual_fs_mv", "residual_mv")
+ROW_FIGURE = "offset.residual_mv"
+SAMPLE = re.compile(r"^(?P<corner>\w+) sample (?P<seed>\d+)$")
+FIGURE_LINE = re.compile(rf"^(?P<name>[a-z_0-9]+) = (?P<value>{NUMBER}|\S+)\s*$")
+COMMAND = "signoff sim signoff/teapix.toml offset --samples {seeds} --corner {corner} --out {folder}"
+
+
+class SeedError(Exception):
+    pass
+
+
+def read_rows(folder, corner):
+    """Each seed's residual from the residual rows of spec/values.csv, and the netlist they name."""
+    path = Path(folder) / "spec" / "values.csv"
+    if not path.is_file():
+        raise SeedError(f"{path} is missing")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+            raise SeedError(f"{path} has no row, where, value and netlist columns")
+        residuals = {}
+        netlists = set()
+        for line in reader:
+            found = SAMPLE.match(line["where"] or "")
+            if not found or found["corner"] != corner:
+                continue
+            value = _number(line["value"], f"{path}: {line['row']} at {line['where']}")
+            seed = int(found["seed"])
+            if seed in residuals and residuals[seed] != value:
+                raise SeedError(f"{path}: two residuals for seed {seed} ({residuals[seed]} and {value})")
+            residuals[seed] = value
+            netlists.add(line["netlist"])
+    if not residuals:
+        raise SeedError(f"{path} holds no seed of {corner}")
+    return residuals, netlists
+
+
+def read_run(folder):
+    """The figures that one offset run printed, or the reason it gave none."""
+    log = Path(folder) / "command.log"
+    if not log.is_file():
+        raise SeedError(f"{log} is missing")
+    figures = {}
+    failure = None
+    for line in log.read_text(errors="replace").splitlines():
+        if line.startswith("offset bench failed:"):
+            failure = line.removeprefix("offset bench failed:").strip()
+        found = FIGURE_LINE.match(line)
+        if found and found["name"] in FIGURES:
+            figures[found["name"]] = _number(found["value"], f"{log}: {found['name']}")
+    if failure is not None:
+        return None, failure
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise SeedError(f"{log} gives no {', '.join(missing)} and no failure")
+    if figures["code"] != int(figures["code"]) or not 0 <= figures["code"] <= 63:
+        raise SeedError(f"{log}: code {figures['code']} is no trim code")
+    return figures, None
+
+
+def corner_table(folder, corner, seeds):
+    """One line per seed, in seed order, checked against the residual rows."""
+    residuals, netlists = read_rows(folder, corner)
+    lines = []
+    for seed in range(1, seeds + 1):
+        figures, failure = read_run(Path(folder) / "spec" / "offset" / f"{corner}_sample_{seed}")
+        if figures is not None:
+            if seed not in residuals:
+                raise SeedError(f"seed {seed} at {corner} printed figures but has no row value")
+            if not math.isclose(figures["residual_mv"], residuals[seed], rel_tol=1e-4, abs_tol=1e-6):
+                raise SeedError(f"seed {seed} at {corner}: the log gives {figures['residual_mv']} mV, "
+                                f"the rows {residuals[seed]} mV")
+            if not math.isclose(figures["residual_mv"], worst_magnitude(
+                    [figures["residual_reset_mv"], figures["residual_fs_mv"]]), rel_tol=1e-4, abs_tol=1e-6):
+                raise SeedError(f"seed {seed} at {corner}: residual_mv is not the larger of the two levels")
+        lines.append({"seed": seed, "figures": figures, "failure": failure})
+    return lines, netlists
+
+
+def worst_magnitude(values):
+    values = list(values)
+    if not values:
+        raise SeedError("no residuals to take the worst of")
+    return max(abs(value) for value in values)
+
+
+def summary(lines):
+    """Counts and the worst seed of one corner. A failed run counts as a miss."""
+    done = [line for line in lines if line["figures"] is not None]
+    failed = [line["seed"] for line in lines if line["figures"] is None]
+    over = [line["seed"] for line in done if line["figures"]["residual_mv"] > LIMIT_MV]
+    worst = max(done, key=lambda line: line["figures"]["residual_mv"]) if done else None
+    return {"runs": len(lines), "failed": failed, "over": over, "worst": worst}
+
+
+def finished(folder):
+    stamp = (Path(folder) / "spec" / "values.csv").stat().st_mtime
+    return datetime.fromtimestamp(stamp, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+
+
+def render(results, seeds):
+    title = f"Offset over {seeds} mismatch seeds"
+    out = [title, "=" * len(title), "",
+           ".. This file is generated by measure/seeds.py from the runs of `make offset-seeds`. Do not edit it.", "",
+           f"Each locked corner was run with {seeds} mismatch seeds of the offset bench. The residual is the larger "
+           f"magnitude of the offsets left after calibration at the column reset and full-scale levels, against "
+           f"{LIMIT_MV} mV. A run that stopped counts as a miss.", ""]
+
+    out += ["Runs", "----", ""]
+    for corner, folder, _, netlists in results:
+        command = COMMAND.format(seeds=seeds, corner=corner, folder=folder)
+        out.append(f"- ``{command}``, finished {finished(folder)}, netlist {', '.join(sorted(netlists))}")
+    out.append("")
+
+    out += ["Summary", "-------", "", ".. list-table::", "   :header-rows: 1", "",
+            "   * - Corner", "     - Runs", "     - Failed", "     - Over 1.5 mV", "     - Worst residual (mV)",
+            "     - Worst seed", "     - Its code"]
+    for corner, _, lines, _ in results:
+        found = summary(lines)
+        worst = found["worst"]
+        out += [f"   * - {corner}", f"     - {found['runs']}",
+                f"     - {len(found['failed'])}" + (f" (seeds {_seeds(found['failed'])})" if found["failed"] else ""),
+                f"     - {len(found['over'])}" + (f" (seeds {_seeds(found['over'])})" if found["over"] else ""),
+                f"     - {worst['figures']['residual_mv']:.3f}" if worst else "     - none",
+                f"     - {worst['seed']}" if worst else "     - none",
+                f"     - {int(worst['figures']['code'])}" if worst else "     - none"]
+    out.append("")
+
+    for corner, _, lines, _ in results:
+        title = f"Seeds at {corner}"
+        out += [title, "-" * len(title), "", ".. list-table::", "   :header-rows: 1", "",
+                "   * - Seed", "     - Code", "     - Reset (mV)", "     - Full scale (mV)", "     - Residual (mV)",
+                "     - Status"]
+        for line in lines:
+            figures = line["figures"]
+            if figures is None:
+                out += [f"   * - {line['seed']}", "     - none", "     - none", "     - none", "     - none",
+                        f"     - failed: {line['failure']}"]
+                continue
+            status = "met" if figures["residual_mv"] <= LIMIT_MV else "missed"
+            out += [f"   * - {line['seed']}", f"     - {int(figures['code'])}",
+                    f"     - {figures['residual_reset_mv']:+.3f}", f"     - {figures['residual_fs_mv']:+.3f}",
+                    f"     - {figures['residual_mv']:.3f}", f"     - {status}"]
+        out.append("")
+    return "\n".join(out)
+
+
+def _seeds(seeds):
+    return ", ".join(str(seed) for seed in seeds)
+
+
+def _number(text, where):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise SeedError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise SeedError(f"{where}: {text!r} is not finite")
+    return value
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Table of the 40-seed offset runs")
+    parser.add_argument("--seeds", type=int, default=40)
+    parser.add_argument("--output", default="doc/offset_seeds.rst")
+    parser.add_argument("runs", nargs="+", metavar="CORNER=FOLDER")
+    options = parser.parse_args(arguments)
+    results = []
+    for run in options.runs:
+        corner, _, folder = run.partition("=")
+        if not corner or not folder:
+            raise SeedError(f"{run!r} is not CORNER=FOLDER")
+        lines, netlists = corner_table(folder, corner, options.seeds)
+        results.append((corner, folder, lines, netlists))
+    Path(options.output).write_text(render(results, options.seeds) + "\n")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except SeedError as error:
+        print(f"offset seed table failed: {error}", file=sys.stderr)
+        sys.exit(1)
