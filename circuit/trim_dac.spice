@@ -155,8 +155,4 @@ xsrd DR ROUNDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xdm1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a unit, off
 xdm2 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* estimated wire loads
-cwoutc OUTC VSS 10f
-cwoutr OUTR VSS 10f
-cwbias ITRIM VSS 10f
 .ends

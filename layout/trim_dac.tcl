@@ -1,0 +1,291 @@
+load trim_dac -silent
+snap internal
+drc off
+
+# HELPERS
+# Coordinates are in um and snap to the 5 nm grid.
+proc grid {value} { return [expr {round($value * 200.0) / 200.0}] }
+
+proc r {layer x1 y1 x2 y2} {
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc via1 {x y} {
+    r m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    r m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# One kit device centred at (x, y), drawn by the kit's generator. Each size is generated once.
+proc place {type x y args} {
+    global generated
+    set key "$type $args"
+    if {![info exists generated($key)]} {
+        box 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__$type generated {*}$args guard 0
+        select cell generated
+        set generated($key) [lindex [what -list] 2 0 1]
+        delete
+    }
+    getcell $generated($key) child 0 0 parent [grid $x]um [grid $y]um
+}
+
+# ARRAY
+# Two columns of PMOS current sources face a channel of bit lines (metal2). Each device has its
+# outer contact on VDD and its inner contact on its bit line, except the diodes and dummies, whose
+# inner contact is tied to their own gate. The right column sits half a row higher, so that the
+# drain stubs of a row never meet in the channel. Rows from the bottom: 9 rows of diodes, one row
+# of dummies, 32 rows of units and one row of dummies.
+set unit_l 12
+set diode_l 4
+set pitch 1.4
+set half [expr {$pitch / 2.0}]
+set array_base 13.4
+
+set vdd_left {0.0 0.5}
+set itrim_left 1.1
+set outer_left 2.04
+set outer_right 31.62
+set itrim_right 32.3
+set vdd_right {32.9 33.4}
+
+set bit_order {D5 D4 D3 D2 D1 D0 DR}
+set index 0
+foreach net $bit_order {
+    set bit_x($net) [expr {15.3 + 0.5 * $index}]
+    incr index
+}
+
+# Units in the 64 places of the unit rows, in pairs that mirror through the array's centre, so
+# that each bit's centroid is the centre. Pair p goes to bit 5 when p is even, to bit 4 when p is
+# 1 modulo 4, to bit 3 when 3 modulo 8, to bit 2 when 7 modulo 16, to bit 1 at 15, and the pair 31
+# holds bit 0 and the rounding unit.
+for {set p 0} {$p < 32} {incr p} {
+    set row [expr {$p / 2}]
+    set column [expr {$p % 2}]
+    if {$p % 2 == 0} {
+        set nets {D5 D5}
+    } elseif {$p % 4 == 1} {
+        set nets {D4 D4}
+    } elseif {$p % 8 == 3} {
+        set nets {D3 D3}
+    } elseif {$p % 16 == 7} {
+        set nets {D2 D2}
+    } elseif {$p == 15} {
+        set nets {D1 D1}
+    } else {
+        set nets {D0 DR}
+    }
+    set slot([expr {10 + $row}],$column) [list unit [lindex $nets 0]]
+    set slot([expr {41 - $row}],[expr {1 - $column}]) [list unit [lindex $nets 1]]
+}
+foreach row {9 42} {
+    foreach column {0 1} { set slot($row,$column) {unit dummy} }
+}
+for {set row 0} {$row < 9} {incr row} {
+    foreach column {0 1} { set slot($row,$column) {diode ITRIM} }
+}
+set slot(0,0) {diode dummy}
+
+set rows 43
+for {set row 0} {$row < $rows} {incr row} {
+    foreach column {0 1} {
+        lassign $slot($row,$column) kind net
+        set l [expr {$kind == "unit" ? $unit_l : $diode_l}]
+        set y [expr {$array_base + $row * $pitch + $column * $half}]
+        if {$column == 0} {
+            set centre [expr {$outer_left + 0.26 + $l / 2.0}]
+            set outer_x [expr {$centre - $l / 2.0 - 0.145}]
+            set inner_x [expr {$centre + $l / 2.0 + 0.145}]
+            set side -1
+        } else {
+            set centre [expr {$outer_right - 0.26 - $l / 2.0}]
+            set outer_x [expr {$centre + $l / 2.0 + 0.145}]
+            set inner_x [expr {$centre - $l / 2.0 - 0.145}]
+            set side 1
+        }
+        place pfet_01v8 $centre $y w 0.42 l $l nf 1 topc 1 botc 0
+
+        # outer contact to the VDD strip
+        set strip [expr {$column == 0 ? [lindex $vdd_left 0] : [lindex $vdd_right 1]}]
+        r m1 [expr {min($strip, $outer_x)}] [expr {$y - 0.31}] [expr {max($strip, $outer_x)}] [expr {$y - 0.05}]
+
+        # gate to ITRIM, or to VDD for a dummy
+        set itrim [expr {$column == 0 ? $itrim_left : $itrim_right}]
+        set gate_end [expr {$centre - $side * ($l / 2.0 - 0.1)}]
+        if {$net == "dummy"} {
+            set gate_start $strip
+        } else {
+            set gate_start $itrim
+            via1 $itrim [expr {$y + 0.35}]
+        }
+        r m1 [expr {min($gate_start, $gate_end)}] [expr {$y + 0.235}] [expr {max($gate_start, $gate_end)}] [expr {$y + 0.465}]
+
+        # inner contact to its bit line, or tied to the gate
+        if {$kind == "diode" || $net == "dummy"} {
+            r m1 [expr {$inner_x - 0.115}] [expr {$y - 0.39}] [expr {$inner_x + 0.115}] [expr {$y + 0.465}]
+            set tie [expr {$centre - $side * ($l / 2.0 - 0.2)}]
+            r m1 [expr {min($inner_x, $tie)}] [expr {$y + 0.235}] [expr {max($inner_x, $tie)}] [expr {$y + 0.465}]
+        } else {
+            set line $bit_x($net)
+            r m1 [expr {min($inner_x, $line)}] [expr {$y - 0.31}] [expr {max($inner_x, $line)}] [expr {$y - 0.05}]
+            via1 $line [expr {$y - 0.18}]
+        }
+    }
+}
+set array_top [expr {$array_base + ($rows - 1) * $pitch + $half}]
+
+# strips, ITRIM lines and bit lines
+set strip_bottom 11.3
+foreach strip [list $vdd_left $vdd_right] {
+    lassign $strip x1 x2
+    r m1 $x1 $strip_bottom $x2 [expr {$array_top + 0.6}]
+    r nsd [expr {$x1 + 0.05}] [expr {$array_base - 1.0}] [expr {$x2 - 0.05}] [expr {$array_top + 0.4}]
+    r li [expr {$x1 + 0.08}] [expr {$array_base - 0.95}] [expr {$x2 - 0.08}] [expr {$array_top + 0.35}]
+    r nsc [expr {$x1 + 0.165}] [expr {$array_base - 0.85}] [expr {$x2 - 0.165}] [expr {$array_top + 0.25}]
+    r mcon [expr {$x1 + 0.165}] [expr {$array_base - 0.8}] [expr {$x2 - 0.165}] [expr {$array_top + 0.2}]
+}
+r nwell -0.35 [expr {$array_base - 1.3}] 33.75 [expr {$array_top + 0.8}]
+foreach x [list $itrim_left $itrim_right] {
+    r m2 [expr {$x - 0.13}] [expr {$array_base - 0.2}] [expr {$x + 0.13}] [expr {$array_top + 1.33}]
+    via1 $x [expr {$array_top + 1.15}]
+}
+set itrim_y [expr {$array_top + 1.15}]
+r m1 [expr {$itrim_left - 0.13}] [expr {$itrim_y - 0.13}] [expr {$itrim_right + 0.13}] [expr {$itrim_y + 0.13}]
+
+# SWITCHES AND INVERTERS
+# NMOS devices over the VSS rail, the inverters' PMOS devices under the VDD rail, and a channel
+# of metal1 tracks between them, reached by metal2 stubs. The bit lines come down the middle to
+# their tracks, so no device sits under them.
+set nmos_y 1.75
+set pmos_y 10.3
+set track_base 2.9
+set track_pitch 0.56
+set tracks {TRIM TRIMB E OUTC OUTR DR D0 D1 D2 D3 D4 D5}
+set index 0
+foreach net $tracks {
+    set track_y($net) [expr {$track_base + $index * $track_pitch}]
+    incr index
+}
+
+# name left gate right, one group per bit
+set groups {}
+foreach bit {5 4 3 2 1 0} {
+    lappend groups [list \
+        [list xitrim${bit}n VSS TRIM$bit TRIM${bit}B] \
+        [list xs${bit}c OUTC TRIM$bit D$bit] \
+        [list xs${bit}r D$bit TRIM${bit}B OUTR] \
+        [list xe${bit}c OUTC TRIM${bit}B E$bit] \
+        [list xe${bit}r E$bit TRIM$bit OUTR]]
+}
+lappend groups [list \
+    [list xiroundn VSS ROUND ROUNDB] \
+    [list xsrr DR ROUND OUTR] \
+    [list xsrd VSS ROUNDB DR]]
+
+# The track that a net uses: the shared slots hold each group's own gate and idle nets.
+proc track_of {net} {
+    if {[regexp {^TRIM[0-5]$} $net] || $net == "ROUND"} { return TRIM }
+    if {[regexp {^TRIM[0-5]B$} $net] || $net == "ROUNDB"} { return TRIMB }
+    if {[regexp {^E[0-5]$} $net]} { return E }
+    return $net
+}
+
+set stubs {}
+set x -8.4
+set left_end $x
+foreach group $groups {
+    set group_end [expr {$x + ([llength $group] - 1) * 1.3}]
+    if {$group_end > 14.6 && $x < 19.5} { set x 19.5 }
+    foreach device $group {
+        lassign $device name left gate right
+        place nfet_01v8 $x $nmos_y w 0.42 l 0.15 nf 1 topc 1 botc 0
+        foreach net [list $left $right] dx {-0.22 0.22} {
+            if {$net == "VSS"} {
+                r m1 [expr {$x + $dx - 0.115}] 0.6 [expr {$x + $dx + 0.115}] [expr {$nmos_y + 0.055}]
+            } else {
+                via1 [expr {$x + $dx}] [expr {$nmos_y - 0.155}]
+                lappend stubs [list $net [expr {$x + $dx}] [expr {$nmos_y - 0.155}]]
+            }
+        }
+        r m1 [expr {$x - 0.78}] [expr {$nmos_y + 0.215}] [expr {$x + 0.145}] [expr {$nmos_y + 0.445}]
+        via1 [expr {$x - 0.65}] [expr {$nmos_y + 0.4}]
+        lappend stubs [list $gate [expr {$x - 0.65}] [expr {$nmos_y + 0.4}]]
+
+        # the inverter's PMOS device stands over its NMOS device
+        if {[string match xi* $name]} {
+            place pfet_01v8 $x $pmos_y w 0.84 l 0.15 nf 1 topc 0 botc 1
+            r m1 [expr {$x - 0.335}] [expr {$pmos_y + 0.5}] [expr {$x - 0.105}] [expr {$pmos_y + 1.0}]
+            via1 [expr {$x + 0.22}] [expr {$pmos_y + 0.18}]
+            lappend stubs [list $right [expr {$x + 0.22}] [expr {$pmos_y + 0.18}]]
+            r m1 [expr {$x - 0.78}] [expr {$pmos_y - 0.675}] [expr {$x + 0.145}] [expr {$pmos_y - 0.445}]
+            via1 [expr {$x - 0.65}] [expr {$pmos_y - 0.6}]
+            lappend stubs [list $gate [expr {$x - 0.65}] [expr {$pmos_y - 0.6}]]
+        }
+        set x [expr {$x + 1.3}]
+    }
+    set x [expr {$x + 0.4}]
+}
+set right_end $x
+
+# bit lines down to their tracks
+foreach net $bit_order {
+    r m2 [expr {$bit_x($net) - 0.13}] $track_y($net) [expr {$bit_x($net) + 0.13}] [expr {$array_top + 0.2}]
+    lappend stubs [list $net $bit_x($net) $track_y($net)]
+}
+
+# stubs and tracks
+foreach stub $stubs {
+    lassign $stub net x y
+    set ty $track_y([track_of $net])
+    r m2 [expr {$x - 0.13}] [expr {min($y, $ty)}] [expr {$x + 0.13}] [expr {max($y, $ty)}]
+    via1 $x $ty
+    lappend members($net) $x
+}
+foreach net [array names members] {
+    set low [expr {[tcl::mathfunc::min {*}$members($net)] - 0.18}]
+    set high [expr {[tcl::mathfunc::max {*}$members($net)] + 0.18}]
+    set ty $track_y([track_of $net])
+    r m1 $low [expr {$ty - 0.13}] $high [expr {$ty + 0.13}]
+    set track_span($net) [list $low $high]
+}
+
+# RAILS AND TAPS
+# One substrate tap under the VSS rail. The VDD rail over the inverters joins the two strips of
+# the array and taps the inverters' n-well.
+set left_edge [expr {$left_end - 1.2}]
+set right_edge [expr {max($right_end, 34.0)}]
+r m1 $left_edge 0 $right_edge 0.6
+r psd [expr {$left_edge + 0.3}] 0.1 [expr {$right_edge - 0.3}] 0.5
+r li [expr {$left_edge + 0.4}] 0.13 [expr {$right_edge - 0.4}] 0.47
+r psc [expr {$left_edge + 0.5}] 0.215 [expr {$right_edge - 0.5}] 0.385
+r mcon [expr {$left_edge + 0.6}] 0.215 [expr {$right_edge - 0.6}] 0.385
+
+set vdd_low [expr {$pmos_y + 1.0}]
+r m1 $left_edge $vdd_low $right_edge [expr {$vdd_low + 0.6}]
+r nwell $left_edge [expr {$pmos_y - 1.0}] $right_edge [expr {$vdd_low + 0.9}]
+r nsd [expr {$left_edge + 0.4}] [expr {$vdd_low + 0.1}] [expr {$right_edge - 0.4}] [expr {$vdd_low + 0.5}]
+r li [expr {$left_edge + 0.5}] [expr {$vdd_low + 0.13}] [expr {$right_edge - 0.5}] [expr {$vdd_low + 0.47}]
+r nsc [expr {$left_edge + 0.6}] [expr {$vdd_low + 0.215}] [expr {$right_edge - 0.6}] [expr {$vdd_low + 0.385}]
+r mcon [expr {$left_edge + 0.7}] [expr {$vdd_low + 0.215}] [expr {$right_edge - 0.7}] [expr {$vdd_low + 0.385}]
+puts "TRIM_DAC width [expr {$right_edge - $left_edge}] height [expr {$itrim_y + 0.13}]"
+
+# PORTS
+proc pin {net layer x1 y1 x2 y2} {
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    label $net c $layer
+    port make
+}
+foreach net {OUTC OUTR TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ROUND} {
+    set x [lindex $track_span($net) 0]
+    set ty $track_y([track_of $net])
+    pin $net metal1 [expr {$x + 0.02}] [expr {$ty - 0.1}] [expr {$x + 0.22}] [expr {$ty + 0.1}]
+}
+pin ITRIM metal1 [expr {$itrim_left + 0.5}] [expr {$itrim_y - 0.1}] [expr {$itrim_left + 0.7}] [expr {$itrim_y + 0.1}]
+pin VDD metal1 [expr {$left_edge + 0.1}] [expr {$vdd_low + 0.2}] [expr {$left_edge + 0.5}] [expr {$vdd_low + 0.4}]
+pin VSS metal1 [expr {$left_edge + 0.1}] 0.2 [expr {$left_edge + 0.5}] 0.4
+
+select top cell
+gds write trim_dac
+quit -noprompt
