@@ -35,7 +35,7 @@ proc place {type x y args} {
 # Two columns of PMOS current sources face a channel of bit lines (metal2). Each device has its
 # outer contact on VDD and its inner contact on its bit line, except the diodes and dummies, whose
 # inner contact is tied to their own gate. The right column sits half a row higher, so that the
-# drain stubs of a row never meet in the channel. Rows from the bottom: 9 rows of diodes, one row
+# drain stubs of a row never meet in the channel. Rows from the bottom: 26 rows of diodes, one row
 # of dummies, 32 rows of units and one row of dummies.
 set unit_l 12
 set diode_l 4
@@ -77,18 +77,18 @@ for {set p 0} {$p < 32} {incr p} {
     } else {
         set nets {D0 DR}
     }
-    set slot([expr {10 + $row}],$column) [list unit [lindex $nets 0]]
-    set slot([expr {41 - $row}],[expr {1 - $column}]) [list unit [lindex $nets 1]]
+    set slot([expr {27 + $row}],$column) [list unit [lindex $nets 0]]
+    set slot([expr {58 - $row}],[expr {1 - $column}]) [list unit [lindex $nets 1]]
 }
-foreach row {9 42} {
+foreach row {26 59} {
     foreach column {0 1} { set slot($row,$column) {unit dummy} }
 }
-for {set row 0} {$row < 9} {incr row} {
+for {set row 0} {$row < 26} {incr row} {
     foreach column {0 1} { set slot($row,$column) {diode ITRIM} }
 }
 set slot(0,0) {diode dummy}
 
-set rows 43
+set rows 60
 for {set row 0} {$row < $rows} {incr row} {
     foreach column {0 1} {
         lassign $slot($row,$column) kind net
