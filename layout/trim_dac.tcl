@@ -35,32 +35,39 @@ proc place {type x y args} {
 # Two columns of PMOS current sources face a channel of bit lines (metal2). Each device has its
 # outer contact on VDD and its inner contact on its bit line, except the diodes and dummies, whose
 # inner contact is tied to their own gate. The right column sits half a row higher, so that the
-# drain stubs of a row never meet in the channel. Rows from the bottom: 26 rows of diodes, one row
-# of dummies, 32 rows of units and one row of dummies.
+# drain stubs of a row never meet in the channel. Rows from the bottom: the rounding unit beside a
+# dummy, 32 rows of units, one row of dummies and 26 rows of diodes.
 set unit_l 12
 set diode_l 4
 set pitch 1.4
 set half [expr {$pitch / 2.0}]
-set array_base 13.4
+set array_base 17.7
+set pmos_y 14.6
+
+# Each bit line has an idle twin of the same length beside it, on the bit's idle node (E). At every
+# code one of the two hangs on each load, so the wiring capacitance that each load sees does not
+# change with the code. With a bare bit line the capacitance moved between the loads at each carry,
+# and through the latch's kickback the 31 to 32 step of the extracted array grew to about 4 LSB.
+set line_order {D5 E5 D4 E4 D3 E3 D2 E2 D1 E1 D0 E0 DR}
+set index 0
+foreach net $line_order {
+    set bit_x($net) [expr {15.3 + 0.5 * $index}]
+    incr index
+}
+set shift [expr {($index - 7) * 0.5}]
 
 set vdd_left {0.0 0.5}
 set itrim_left 1.1
 set outer_left 2.04
-set outer_right 31.62
-set itrim_right 32.3
-set vdd_right {32.9 33.4}
-
-set bit_order {D5 D4 D3 D2 D1 D0 DR}
-set index 0
-foreach net $bit_order {
-    set bit_x($net) [expr {15.3 + 0.5 * $index}]
-    incr index
-}
+set outer_right [expr {31.62 + $shift}]
+set itrim_right [expr {32.3 + $shift}]
+set vdd_right [list [expr {32.9 + $shift}] [expr {33.4 + $shift}]]
 
 # Units in the 64 places of the unit rows, in pairs that mirror through the array's centre, so
 # that each bit's centroid is the centre. Pair p goes to bit 5 when p is even, to bit 4 when p is
-# 1 modulo 4, to bit 3 when 3 modulo 8, to bit 2 when 7 modulo 16, to bit 1 at 15, and the pair 31
-# holds bit 0 and the rounding unit.
+# 1 modulo 4, to bit 3 when 3 modulo 8, to bit 2 when 7 modulo 16 and to bit 1 at 15. Pair 31
+# holds bit 0 and a dummy: the rounding unit sits at the bottom edge, next to the switches, so that
+# its line, which hangs on OUTR only while the search runs, stays short.
 for {set p 0} {$p < 32} {incr p} {
     set row [expr {$p / 2}]
     set column [expr {$p % 2}]
@@ -75,18 +82,19 @@ for {set p 0} {$p < 32} {incr p} {
     } elseif {$p == 15} {
         set nets {D1 D1}
     } else {
-        set nets {D0 DR}
+        set nets {D0 dummy}
     }
-    set slot([expr {27 + $row}],$column) [list unit [lindex $nets 0]]
-    set slot([expr {58 - $row}],[expr {1 - $column}]) [list unit [lindex $nets 1]]
+    set slot([expr {1 + $row}],$column) [list unit [lindex $nets 0]]
+    set slot([expr {32 - $row}],[expr {1 - $column}]) [list unit [lindex $nets 1]]
 }
-foreach row {26 59} {
-    foreach column {0 1} { set slot($row,$column) {unit dummy} }
-}
-for {set row 0} {$row < 26} {incr row} {
+set slot(0,0) {unit DR}
+set slot(0,1) {unit dummy}
+foreach column {0 1} { set slot(33,$column) {unit dummy} }
+for {set row 34} {$row < 60} {incr row} {
     foreach column {0 1} { set slot($row,$column) {diode ITRIM} }
 }
-set slot(0,0) {diode dummy}
+set slot(59,1) {diode dummy}
+set unit_top [expr {$array_base + 33 * $pitch + $half}]
 
 set rows 60
 for {set row 0} {$row < $rows} {incr row} {
@@ -137,16 +145,15 @@ for {set row 0} {$row < $rows} {incr row} {
 set array_top [expr {$array_base + ($rows - 1) * $pitch + $half}]
 
 # strips, ITRIM lines and bit lines
-set strip_bottom 11.3
 foreach strip [list $vdd_left $vdd_right] {
     lassign $strip x1 x2
-    r m1 $x1 $strip_bottom $x2 [expr {$array_top + 0.6}]
+    r m1 $x1 [expr {$pmos_y + 1.0}] $x2 [expr {$array_top + 0.6}]
     r nsd [expr {$x1 + 0.05}] [expr {$array_base - 1.0}] [expr {$x2 - 0.05}] [expr {$array_top + 0.4}]
     r li [expr {$x1 + 0.08}] [expr {$array_base - 0.95}] [expr {$x2 - 0.08}] [expr {$array_top + 0.35}]
     r nsc [expr {$x1 + 0.165}] [expr {$array_base - 0.85}] [expr {$x2 - 0.165}] [expr {$array_top + 0.25}]
     r mcon [expr {$x1 + 0.165}] [expr {$array_base - 0.8}] [expr {$x2 - 0.165}] [expr {$array_top + 0.2}]
 }
-r nwell -0.35 [expr {$array_base - 1.3}] 33.75 [expr {$array_top + 0.8}]
+r nwell -0.35 [expr {$array_base - 1.3}] [expr {33.75 + $shift}] [expr {$array_top + 0.8}]
 foreach x [list $itrim_left $itrim_right] {
     r m2 [expr {$x - 0.13}] [expr {$array_base - 0.2}] [expr {$x + 0.13}] [expr {$array_top + 1.33}]
     via1 $x [expr {$array_top + 1.15}]
@@ -159,13 +166,13 @@ r m1 [expr {$itrim_left - 0.13}] [expr {$itrim_y - 0.13}] [expr {$itrim_right + 
 # of metal1 tracks between them, reached by metal2 stubs. The bit lines come down the middle to
 # their tracks, so no device sits under them.
 set nmos_y 1.75
-set pmos_y 10.3
 set track_base 2.9
 set track_pitch 0.56
-set tracks {TRIM TRIMB E OUTC OUTR DR D0 D1 D2 D3 D4 D5}
+# Empty slots keep OUTC and OUTR clear of the bit lines and of the rounding line.
+set tracks {TRIM TRIMB {} OUTC OUTR {} D0 E0 D1 E1 D2 E2 D3 E3 D4 E4 D5 E5 {} DR}
 set index 0
 foreach net $tracks {
-    set track_y($net) [expr {$track_base + $index * $track_pitch}]
+    if {$net != ""} { set track_y($net) [expr {$track_base + $index * $track_pitch}] }
     incr index
 }
 
@@ -184,11 +191,10 @@ lappend groups [list \
     [list xsrr DR ROUND OUTR] \
     [list xsrd VSS ROUNDB DR]]
 
-# The track that a net uses: the shared slots hold each group's own gate and idle nets.
+# The track that a net uses: the shared slots hold each group's own gate nets.
 proc track_of {net} {
     if {[regexp {^TRIM[0-5]$} $net] || $net == "ROUND"} { return TRIM }
     if {[regexp {^TRIM[0-5]B$} $net] || $net == "ROUNDB"} { return TRIMB }
-    if {[regexp {^E[0-5]$} $net]} { return E }
     return $net
 }
 
@@ -197,7 +203,8 @@ set x -8.4
 set left_end $x
 foreach group $groups {
     set group_end [expr {$x + ([llength $group] - 1) * 1.3}]
-    if {$group_end > 14.6 && $x < 19.5} { set x 19.5 }
+    set band_end [expr {$bit_x(DR) + 1.2}]
+    if {$group_end > 14.6 && $x < $band_end} { set x $band_end }
     foreach device $group {
         lassign $device name left gate right
         place nfet_01v8 $x $nmos_y w 0.42 l 0.15 nf 1 topc 1 botc 0
@@ -229,9 +236,9 @@ foreach group $groups {
 }
 set right_end $x
 
-# bit lines down to their tracks
-foreach net $bit_order {
-    r m2 [expr {$bit_x($net) - 0.13}] $track_y($net) [expr {$bit_x($net) + 0.13}] [expr {$array_top + 0.2}]
+# bit lines and their twins down to their tracks
+foreach net $line_order {
+    r m2 [expr {$bit_x($net) - 0.13}] $track_y($net) [expr {$bit_x($net) + 0.13}] [expr {$unit_top + 0.2}]
     lappend stubs [list $net $bit_x($net) $track_y($net)]
 }
 
@@ -255,7 +262,7 @@ foreach net [array names members] {
 # One substrate tap under the VSS rail. The VDD rail over the inverters joins the two strips of
 # the array and taps the inverters' n-well.
 set left_edge [expr {$left_end - 1.2}]
-set right_edge [expr {max($right_end, 34.0)}]
+set right_edge [expr {max($right_end, 34.1 + $shift)}]
 r m1 $left_edge 0 $right_edge 0.6
 r psd [expr {$left_edge + 0.3}] 0.1 [expr {$right_edge - 0.3}] 0.5
 r li [expr {$left_edge + 0.4}] 0.13 [expr {$right_edge - 0.4}] 0.47
