@@ -87,3 +87,18 @@ Offset spread at fast_hot with mismatch
 ---------------------------------------
 
 The 12-seed mismatch run was also run at fast_hot, where the LSB is largest, to show the rounding unit there. The worst seed's residual was 13.0 mV and 10 of 12 seeds missed 1.5 mV, with a pre-trim sigma of 31.7 mV against 4.7 mV at tt. The residual at the reset level stays small, but the full-scale residual does not. At the fast_hot reset column (0.28 V) the preamp pair keeps only 7 to 60 mV of saturation margin over the seeds, so its gain there differs from its gain at full scale, and the code found at the reset level no longer cancels the offset at full scale. The search windows of the first bench (10 and 40 mV) were also too narrow for two of these seeds, which stopped the bench. They are now 40 and 120 mV, with 14 bisection steps. The row offset_rounding keeps this run in CI and is on the pending list. The likely fix is a lower preamp output common mode (more drain headroom for the pair) or a lower column reset level at fast_hot.
+
+Trim unit spread at the major carry
+-----------------------------------
+
+The first-cut trim units (pfet_01v8, 0.42 um x 1 um at about 40 nA) spread by about 15 %, so the 31 to 32 step, which moves all 63 units, had a random part of sqrt(63) x 15 % = 1.2 LSB rms. The units are now 0.42 um x 12 um: the kit's threshold coefficient of 5.86 mV um gives 2.6 mV on 5.04 um2, and at gm/Id = 9.4 /V (tt) the current spread is 2.5 %. 120 such units in one mismatch draw at tt spread 2.2 %. The array's own bench (`signoff sim signoff/trim_dac.toml trim --corner tt --samples 40`, schematic) gives the 31 to 32 step a spread of 0.19 LSB rms, and the worst step of any code over the 40 seeds lies 0.47 LSB from the mean step.
+
+Trim bias slow at power-up with the larger units
+------------------------------------------------
+
+The 64 larger units put about 2.7 pF of gate on ITRIM, which the preamp sank with twice IB. With IB rising with the supply, ITRIM came within 1 % of its final current only 1.0 to 1.1 us after power-up (bench/trim.sp, schematic, tt, slow_cold and fast_hot), long after the first decision at 0.45 us. The sink is now six times IB (twelve NMOS units in the preamp, about 7 uW more at tt), and the diodes are 51 units of 0.42 um x 4 um. Each carries three units' current with a ninth of their gate area per unit of current. Diodes of the units' own size track best but would triple the load on ITRIM, and diodes of 1 um length moved the unit current by 25 % between the corners. The unit current is 40.9 nA at tt, 53.2 nA at slow_cold and 39.8 nA at fast_hot (first cut 40.8, 38.5 and 42.6 nA). In a scratch copy of the offset deck (comparator slice, supply ramp 0.3 us, IB_CMP rising with VDD, biases sampled before each falling clock edge, schematic), ITRIM stays within 1 mV of its final value, about 1 % of the unit current, from 0.55 us on at tt, slow_cold and fast_hot, against 1.05 to 1.15 us with twice IB.
+
+Bit-line capacitance moved between the loads at each carry
+----------------------------------------------------------
+
+The first drawing of the trim array gave each bit one metal2 line of about 80 um through the array. At code 32 OUTC carried the line of bit 5 and OUTR the five lines of bits 4 to 0 and the rounding line, and at code 31 the other way round. The latch's kickback turns such a capacitance difference into offset, so the extracted 31 to 32 step was about 4 LSB. The offset bench at tt (extracted array, first-cut preamp with the six-times-IB sink, under build/) found code 31 with a residual of 2.25 mV, against 0.60 mV with the schematic array, and a pre-trim offset of -2.54 mV. With the bit lines' wiring capacitance taken out of the extracted netlist the residual was 0.008 mV. Each bit line now has an idle twin on its E node beside it, so that one line of each bit hangs on each load at every code. The units sit next to the switches with the diodes above them, and the rounding unit sits at the bottom edge, so that its line, which hangs on OUTR only during the search, is short. The same run now gives a pre-trim offset of 0.004 mV, a symmetric span (39.2 and 39.3 mV) and a residual of 0.55 mV at code 31, and 12 seeds at tt give at most 1.21 mV (doc/offset_seeds.rst).
