@@ -238,7 +238,8 @@ set right_end $x
 
 # bit lines and their twins down to their tracks
 foreach net $line_order {
-    r m2 [expr {$bit_x($net) - 0.13}] $track_y($net) [expr {$bit_x($net) + 0.13}] [expr {$unit_top + 0.2}]
+    set line_top [expr {$net == "DR" ? $array_base + 0.2 : $unit_top + 0.2}]
+    r m2 [expr {$bit_x($net) - 0.13}] $track_y($net) [expr {$bit_x($net) + 0.13}] $line_top
     lappend stubs [list $net $bit_x($net) $track_y($net)]
 }
 
