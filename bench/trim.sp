@@ -61,6 +61,8 @@ rtr tr round 1k
 
 xtrim outc outr itrim trim5 trim4 trim3 trim2 trim1 trim0 round vdd 0 trim_dac
 
+* Gear integration: with the trapezoidal rule the load sources' currents rang for hundreds of
+* nanoseconds after each code step and read as a step error of 0.1 LSB.
 .option method=gear
 .control
 set num_threads=1

@@ -102,3 +102,8 @@ Bit-line capacitance moved between the loads at each carry
 ----------------------------------------------------------
 
 The first drawing of the trim array gave each bit one metal2 line of about 80 um through the array. At code 32 OUTC carried the line of bit 5 and OUTR the five lines of bits 4 to 0 and the rounding line, and at code 31 the other way round. The latch's kickback turns such a capacitance difference into offset, so the extracted 31 to 32 step was about 4 LSB. The offset bench at tt (extracted array, first-cut preamp with the six-times-IB sink, under build/) found code 31 with a residual of 2.25 mV, against 0.60 mV with the schematic array, and a pre-trim offset of -2.54 mV. With the bit lines' wiring capacitance taken out of the extracted netlist the residual was 0.008 mV. Each bit line now has an idle twin on its E node beside it, so that one line of each bit hangs on each load at every code. The units sit next to the switches with the diodes above them, and the rounding unit sits at the bottom edge, so that its line, which hangs on OUTR only during the search, is short. The same run now gives a pre-trim offset of 0.004 mV, a symmetric span (39.2 and 39.3 mV) and a residual of 0.55 mV at code 31, and 12 seeds at tt give at most 1.21 mV (doc/offset_seeds.rst).
+
+Rounding unit short of half an LSB in the comparator
+----------------------------------------------------
+
+Over 12 seeds at tt the residual after calibration lies between -0.007 and +1.21 mV at both the reset and the full-scale level (offset bench, extracted trim array, first-cut preamp with the six-times-IB sink, under build/), so the search truncates more than it rounds. In the array alone the rounding unit moves the load current difference by -0.4995 of a code step at every corner (bench/trim.sp). In a scratch copy of the offset bench at tt, the static trip point with ROUND forced high less that with ROUND low is +0.20 to +0.28 mV at codes 31 and 32, with the schematic and the extracted array alike, against +0.62 mV (half an LSB) by design. The unit's current enters OUTR alone and raises that diode's current by about 5 % in the first-cut load, and the latch's kickback turns the asymmetry of the two loads into about -0.35 mV of offset, so the rounding is mostly taken back. The part in the trim array was the bit-line capacitance (see above). The rest lies in the preamp's load and the latch's kickback and is handed to the preamp's redesign, whose diodes carry about five times the current. If that leaves the rounding short, a half-size unit steered from OUTR during the search to OUTC after it keeps the sum of the load currents constant, which is a change of topology to be reviewed first.
