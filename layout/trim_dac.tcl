@@ -36,7 +36,8 @@ proc place {type x y args} {
 # outer contact on VDD and its inner contact on its bit line, except the diodes and dummies, whose
 # inner contact is tied to their own gate. The right column sits half a row higher, so that the
 # drain stubs of a row never meet in the channel. Rows from the bottom: the rounding unit beside a
-# dummy, 32 rows of units, one row of dummies and 26 rows of diodes.
+# dummy, 32 rows of units and one row of dummies. Above them 13 rows hold four diodes each, the
+# inner two with their sources on a VDD strip in the middle.
 set unit_l 12
 set diode_l 4
 set pitch 1.4
@@ -90,14 +91,9 @@ for {set p 0} {$p < 32} {incr p} {
 set slot(0,0) {unit DR}
 set slot(0,1) {unit dummy}
 foreach column {0 1} { set slot(33,$column) {unit dummy} }
-for {set row 34} {$row < 60} {incr row} {
-    foreach column {0 1} { set slot($row,$column) {diode ITRIM} }
-}
-set slot(59,1) {diode dummy}
 set unit_top [expr {$array_base + 33 * $pitch + $half}]
 
-set rows 60
-for {set row 0} {$row < $rows} {incr row} {
+for {set row 0} {$row < 34} {incr row} {
     foreach column {0 1} {
         lassign $slot($row,$column) kind net
         set l [expr {$kind == "unit" ? $unit_l : $diode_l}]
@@ -142,24 +138,76 @@ for {set row 0} {$row < $rows} {incr row} {
         }
     }
 }
-set array_top [expr {$array_base + ($rows - 1) * $pitch + $half}]
+
+# DIODES
+set middle [expr {($bit_x(D5) + $bit_x(DR)) / 2.0}]
+set diode_rows 13
+for {set row 34} {$row < 34 + $diode_rows} {incr row} {
+    foreach column {0 1} {
+        set y [expr {$array_base + $row * $pitch + $column * $half}]
+        set side [expr {$column == 0 ? -1 : 1}]
+        set strip [expr {$column == 0 ? [lindex $vdd_left 0] : [lindex $vdd_right 1]}]
+        set itrim [expr {$column == 0 ? $itrim_left : $itrim_right}]
+        set dummy [expr {$row == 33 + $diode_rows && $column == 1}]
+
+        # outer diode, source on the side strip
+        set outer_edge [expr {$column == 0 ? $outer_left : $outer_right}]
+        set centre [expr {$outer_edge - $side * (0.26 + $diode_l / 2.0)}]
+        set outer_x [expr {$centre + $side * ($diode_l / 2.0 + 0.145)}]
+        set outer_tie [expr {$centre - $side * ($diode_l / 2.0 + 0.145)}]
+        place pfet_01v8 $centre $y w 0.42 l $diode_l nf 1 topc 1 botc 0
+        r m1 [expr {min($strip, $outer_x)}] [expr {$y - 0.31}] [expr {max($strip, $outer_x)}] [expr {$y - 0.05}]
+        via1 $itrim [expr {$y + 0.35}]
+        set gate_end [expr {$centre - $side * ($diode_l / 2.0 - 0.1)}]
+        r m1 [expr {min($itrim, $gate_end)}] [expr {$y + 0.235}] [expr {max($itrim, $gate_end)}] [expr {$y + 0.465}]
+        r m1 [expr {$outer_tie - 0.115}] [expr {$y - 0.39}] [expr {$outer_tie + 0.115}] [expr {$y + 0.465}]
+        r m1 [expr {min($gate_end, $outer_tie)}] [expr {$y + 0.235}] [expr {max($gate_end, $outer_tie)}] [expr {$y + 0.465}]
+
+        # inner diode, source on the middle strip, gate and drain joined to the outer diode's
+        set centre [expr {$middle + $side * (0.55 + $diode_l / 2.0 + 0.26)}]
+        set source_x [expr {$centre - $side * ($diode_l / 2.0 + 0.145)}]
+        set inner_tie [expr {$centre + $side * ($diode_l / 2.0 + 0.145)}]
+        place pfet_01v8 $centre $y w 0.42 l $diode_l nf 1 topc 1 botc 0
+        r m1 [expr {min($middle, $source_x)}] [expr {$y - 0.31}] [expr {max($middle, $source_x)}] [expr {$y - 0.05}]
+        r m1 [expr {$inner_tie - 0.115}] [expr {$y - 0.39}] [expr {$inner_tie + 0.115}] [expr {$y + 0.465}]
+        set gate_near [expr {$centre + $side * ($diode_l / 2.0 - 0.1)}]
+        if {$dummy} {
+            r m1 [expr {min($middle, $inner_tie)}] [expr {$y + 0.235}] [expr {max($middle, $inner_tie)}] [expr {$y + 0.465}]
+        } else {
+            r m1 [expr {min($outer_tie, $gate_near)}] [expr {$y + 0.235}] [expr {max($outer_tie, $gate_near)}] [expr {$y + 0.465}]
+        }
+    }
+}
+set array_top [expr {$array_base + (33 + $diode_rows) * $pitch + $half}]
+set diode_base [expr {$array_base + 34 * $pitch - 0.7}]
 
 # strips, ITRIM lines and bit lines
 foreach strip [list $vdd_left $vdd_right] {
     lassign $strip x1 x2
-    r m1 $x1 [expr {$pmos_y + 1.0}] $x2 [expr {$array_top + 0.6}]
+    r m1 $x1 [expr {$pmos_y + 1.0}] $x2 [expr {$array_top + 1.5}]
     r nsd [expr {$x1 + 0.05}] [expr {$array_base - 1.0}] [expr {$x2 - 0.05}] [expr {$array_top + 0.4}]
     r li [expr {$x1 + 0.08}] [expr {$array_base - 0.95}] [expr {$x2 - 0.08}] [expr {$array_top + 0.35}]
     r nsc [expr {$x1 + 0.165}] [expr {$array_base - 0.85}] [expr {$x2 - 0.165}] [expr {$array_top + 0.25}]
     r mcon [expr {$x1 + 0.165}] [expr {$array_base - 0.8}] [expr {$x2 - 0.165}] [expr {$array_top + 0.2}]
 }
 r nwell -0.35 [expr {$array_base - 1.3}] [expr {33.75 + $shift}] [expr {$array_top + 0.8}]
+
+# the middle strip, joined to the side strips over the top row
+r m1 [expr {$middle - 0.25}] $diode_base [expr {$middle + 0.25}] [expr {$array_top + 1.5}]
+r nsd [expr {$middle - 0.2}] [expr {$diode_base + 0.1}] [expr {$middle + 0.2}] [expr {$array_top + 0.4}]
+r li [expr {$middle - 0.17}] [expr {$diode_base + 0.15}] [expr {$middle + 0.17}] [expr {$array_top + 0.35}]
+r nsc [expr {$middle - 0.085}] [expr {$diode_base + 0.25}] [expr {$middle + 0.085}] [expr {$array_top + 0.25}]
+r mcon [expr {$middle - 0.085}] [expr {$diode_base + 0.3}] [expr {$middle + 0.085}] [expr {$array_top + 0.2}]
+r m1 [lindex $vdd_left 0] [expr {$array_top + 0.9}] [lindex $vdd_right 1] [expr {$array_top + 1.5}]
+
+# ITRIM lines, joined on metal3 over the VDD join
+set itrim_y [expr {$array_top + 2.2}]
 foreach x [list $itrim_left $itrim_right] {
-    r m2 [expr {$x - 0.13}] [expr {$array_base - 0.2}] [expr {$x + 0.13}] [expr {$array_top + 1.33}]
-    via1 $x [expr {$array_top + 1.15}]
+    r m2 [expr {$x - 0.13}] [expr {$array_base - 0.2}] [expr {$x + 0.13}] [expr {$itrim_y + 0.25}]
+    r m2 [expr {$x - 0.25}] [expr {$itrim_y - 0.25}] [expr {$x + 0.25}] [expr {$itrim_y + 0.25}]
+    r via2 [expr {$x - 0.14}] [expr {$itrim_y - 0.14}] [expr {$x + 0.14}] [expr {$itrim_y + 0.14}]
 }
-set itrim_y [expr {$array_top + 1.15}]
-r m1 [expr {$itrim_left - 0.13}] [expr {$itrim_y - 0.13}] [expr {$itrim_right + 0.13}] [expr {$itrim_y + 0.13}]
+r m3 [expr {$itrim_left - 0.3}] [expr {$itrim_y - 0.3}] [expr {$itrim_right + 0.3}] [expr {$itrim_y + 0.3}]
 
 # SWITCHES AND INVERTERS
 # NMOS devices over the VSS rail, the inverters' PMOS devices under the VDD rail, and a channel
@@ -277,7 +325,7 @@ r nsd [expr {$left_edge + 0.4}] [expr {$vdd_low + 0.1}] [expr {$right_edge - 0.4
 r li [expr {$left_edge + 0.5}] [expr {$vdd_low + 0.13}] [expr {$right_edge - 0.5}] [expr {$vdd_low + 0.47}]
 r nsc [expr {$left_edge + 0.6}] [expr {$vdd_low + 0.215}] [expr {$right_edge - 0.6}] [expr {$vdd_low + 0.385}]
 r mcon [expr {$left_edge + 0.7}] [expr {$vdd_low + 0.215}] [expr {$right_edge - 0.7}] [expr {$vdd_low + 0.385}]
-puts "TRIM_DAC width [expr {$right_edge - $left_edge}] height [expr {$itrim_y + 0.13}]"
+puts "TRIM_DAC width [expr {$right_edge - $left_edge}] height [expr {$itrim_y + 0.3}]"
 
 # PORTS
 proc pin {net layer x1 y1 x2 y2} {
@@ -290,7 +338,7 @@ foreach net {OUTC OUTR TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ROUND} {
     set ty $track_y([track_of $net])
     pin $net metal1 [expr {$x + 0.02}] [expr {$ty - 0.1}] [expr {$x + 0.22}] [expr {$ty + 0.1}]
 }
-pin ITRIM metal1 [expr {$itrim_left + 0.5}] [expr {$itrim_y - 0.1}] [expr {$itrim_left + 0.7}] [expr {$itrim_y + 0.1}]
+pin ITRIM metal3 [expr {$itrim_left + 0.5}] [expr {$itrim_y - 0.1}] [expr {$itrim_left + 0.7}] [expr {$itrim_y + 0.1}]
 pin VDD metal1 [expr {$left_edge + 0.1}] [expr {$vdd_low + 0.2}] [expr {$left_edge + 0.5}] [expr {$vdd_low + 0.4}]
 pin VSS metal1 [expr {$left_edge + 0.1}] 0.2 [expr {$left_edge + 0.5}] 0.4
 
