@@ -2,11 +2,11 @@
 
 * UNIT BIAS
 * Each diode has the units' width and a third of their length, so it carries three units'
-* current at their gate voltage with a ninth of their gate area per unit of current. The
-* unit current is 40.9 nA at tt, 53.2 nA at slow_cold and 39.8 nA at fast_hot, where a diode
-* of the units' own size tracks exactly but triples the gate on ITRIM, and one of 1 um length
-* moved the unit current by 25 % between the corners.
-xd1 ITRIM ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three units each, 51 for six times IB
+* current at their gate voltage with a ninth of their gate area per unit of current. A diode of
+* the units' own size tracks exactly but triples the gate on ITRIM, and one of 1 um length moved
+* the unit current by 25 % between the corners. 56 diodes on six times IB give 37.4 nA at tt,
+* 49.6 nA at slow_cold and 36.3 nA at fast_hot, for an LSB near 1.13 mV at tt.
+xd1 ITRIM ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three units each, 56 on six times IB
 xd2 ITRIM ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd3 ITRIM ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd4 ITRIM ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -57,6 +57,11 @@ xd48 ITRIM ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 
 xd49 ITRIM ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd50 ITRIM ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd51 ITRIM ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd52 ITRIM ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd53 ITRIM ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd54 ITRIM ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd55 ITRIM ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd56 ITRIM ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * COMPLEMENTS
 xitrim5n TRIM5B TRIM5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
@@ -80,7 +85,7 @@ xiroundp ROUNDB ROUND VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as
 * an idle switch pair (E) that goes to the other load, so that both loads see the same switch
 * capacitance at every code.
 * The 31 to 32 step moves 63 units, so its random part is sqrt(63) unit spreads, in LSB. Each
-* unit is 0.42 um x 12 um (5.04 um2) at about 40 nA: the kit's 5.86 mV um threshold coefficient
+* unit is 0.42 um x 12 um (5.04 um2) at about 37 nA: the kit's 5.86 mV um threshold coefficient
 * gives 2.6 mV, and gm/Id is 9.4 /V at tt, so the unit spread is 2.5 % and the step's random
 * part 0.19 LSB rms. 120 such units in one mismatch draw at tt spread 2.2 %.
 

@@ -36,7 +36,7 @@ proc place {type x y args} {
 # outer contact on VDD and its inner contact on its bit line, except the diodes and dummies, whose
 # inner contact is tied to their own gate. The right column sits half a row higher, so that the
 # drain stubs of a row never meet in the channel. Rows from the bottom: the rounding unit beside a
-# dummy, 32 rows of units and one row of dummies. Above them 13 rows hold four diodes each, the
+# dummy, 32 rows of units and one row of dummies. Above them 14 rows hold four diodes each, the
 # inner two with their sources on a VDD strip in the middle.
 set unit_l 12
 set diode_l 4
@@ -141,14 +141,13 @@ for {set row 0} {$row < 34} {incr row} {
 
 # DIODES
 set middle [expr {($bit_x(D5) + $bit_x(DR)) / 2.0}]
-set diode_rows 13
+set diode_rows 14
 for {set row 34} {$row < 34 + $diode_rows} {incr row} {
     foreach column {0 1} {
         set y [expr {$array_base + $row * $pitch + $column * $half}]
         set side [expr {$column == 0 ? -1 : 1}]
         set strip [expr {$column == 0 ? [lindex $vdd_left 0] : [lindex $vdd_right 1]}]
         set itrim [expr {$column == 0 ? $itrim_left : $itrim_right}]
-        set dummy [expr {$row == 33 + $diode_rows && $column == 1}]
 
         # outer diode, source on the side strip
         set outer_edge [expr {$column == 0 ? $outer_left : $outer_right}]
@@ -171,11 +170,7 @@ for {set row 34} {$row < 34 + $diode_rows} {incr row} {
         r m1 [expr {min($middle, $source_x)}] [expr {$y - 0.31}] [expr {max($middle, $source_x)}] [expr {$y - 0.05}]
         r m1 [expr {$inner_tie - 0.115}] [expr {$y - 0.39}] [expr {$inner_tie + 0.115}] [expr {$y + 0.465}]
         set gate_near [expr {$centre + $side * ($diode_l / 2.0 - 0.1)}]
-        if {$dummy} {
-            r m1 [expr {min($middle, $inner_tie)}] [expr {$y + 0.235}] [expr {max($middle, $inner_tie)}] [expr {$y + 0.465}]
-        } else {
-            r m1 [expr {min($outer_tie, $gate_near)}] [expr {$y + 0.235}] [expr {max($outer_tie, $gate_near)}] [expr {$y + 0.465}]
-        }
+        r m1 [expr {min($outer_tie, $gate_near)}] [expr {$y + 0.235}] [expr {max($outer_tie, $gate_near)}] [expr {$y + 0.465}]
     }
 }
 set array_top [expr {$array_base + (33 + $diode_rows) * $pitch + $half}]
