@@ -96,7 +96,7 @@ The first-cut trim units (pfet_01v8, 0.42 um x 1 um at about 40 nA) spread by ab
 Trim bias slow at power-up with the larger units
 ------------------------------------------------
 
-The 64 larger units put about 2.7 pF of gate on ITRIM, which the preamp sank with twice IB. With IB rising with the supply, ITRIM came within 1 % of its final current only 1.0 to 1.1 us after power-up (bench/trim.sp, schematic, tt, slow_cold and fast_hot), long after the first decision at 0.45 us. The sink is now six times IB (twelve NMOS units in the preamp, about 7 uW more at tt), and the diodes are 51 units of 0.42 um x 4 um. Each carries three units' current with a ninth of their gate area per unit of current. Diodes of the units' own size track best but would triple the load on ITRIM, and diodes of 1 um length moved the unit current by 25 % between the corners. The unit current is 40.9 nA at tt, 53.2 nA at slow_cold and 39.8 nA at fast_hot (first cut 40.8, 38.5 and 42.6 nA). In a scratch copy of the offset deck (comparator slice, supply ramp 0.3 us, IB_CMP rising with VDD, biases sampled before each falling clock edge, schematic), ITRIM stays within 1 mV of its final value, about 1 % of the unit current, from 0.55 us on at tt, slow_cold and fast_hot, against 1.05 to 1.15 us with twice IB.
+The 64 larger units put about 2.7 pF of gate on ITRIM, which the preamp sank with twice IB. With IB rising with the supply, ITRIM came within 1 % of its final current only 1.0 to 1.1 us after power-up (bench/trim.sp, schematic, tt, slow_cold and fast_hot), long after the first decision at 0.45 us. The sink is now six times IB (twelve NMOS units in the preamp, about 7 uW more at tt), and the diodes are 56 units of 0.42 um x 4 um. Each carries three units' current with a ninth of their gate area per unit of current. Diodes of the units' own size track best but would triple the load on ITRIM, and diodes of 1 um length moved the unit current by 25 % between the corners. The unit current is 37.4 nA at tt, 49.6 nA at slow_cold and 36.3 nA at fast_hot (first cut 40.8, 38.5 and 42.6 nA). With 51 diodes the LSB was 1.25 mV at tt and 1.38 mV at slow_cold on the extracted array, close to the top of the 0.95 to 1.4 mV band, so five diodes were added. In a scratch copy of the offset deck (comparator slice, supply ramp 0.3 us, IB_CMP rising with VDD, biases sampled before each falling clock edge, schematic), ITRIM stays within 1 mV of its final value, about 1 % of the unit current, from 0.55 us on at tt, slow_cold and fast_hot, against 1.05 to 1.15 us with twice IB.
 
 Bit-line capacitance moved between the loads at each carry
 ----------------------------------------------------------
