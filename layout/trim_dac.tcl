@@ -55,7 +55,7 @@ foreach net $line_order {
     set bit_x($net) [expr {15.3 + 0.5 * $index}]
     incr index
 }
-# The right column moves out with every line past the first cut's seven.
+# The right column moves out 0.5 um for each channel line beyond seven.
 set shift [expr {($index - 7) * 0.5}]
 
 set vdd_left {0.0 0.5}
