@@ -36,9 +36,9 @@ proc place {type x y args} {
 # outer contact on VDD and its inner contact on its bit line, except the diodes and dummies, whose
 # inner contact is tied to their own gate. The right column sits half a row higher, so that the
 # drain stubs of a row never meet in the channel. Rows from the bottom: the rounding unit beside a
-# dummy, 32 rows of units and one row of dummies. Above them 14 rows hold four diodes each, the
+# dummy, 32 rows of units and one row of dummies. Above them 10 rows hold four diodes each, the
 # inner two with their sources on a VDD strip in the middle.
-set unit_l 12
+set unit_l 16
 set diode_l 4
 set pitch 1.4
 set half [expr {$pitch / 2.0}]
@@ -49,21 +49,21 @@ set pmos_y 14.6
 # code one of the two hangs on each load, so the wiring capacitance that each load sees does not
 # change with the code. With a bare bit line the capacitance moved between the loads at each carry,
 # and through the latch's kickback the 31 to 32 step of the extracted array grew to about 4 LSB.
-set line_order {D5 E5 D4 E4 D3 E3 D2 E2 D1 E1 D0 E0 DR}
-set index 0
-foreach net $line_order {
-    set bit_x($net) [expr {15.3 + 0.5 * $index}]
-    incr index
-}
-# The right column moves out 0.5 um for each channel line beyond seven.
-set shift [expr {($index - 7) * 0.5}]
-
 set vdd_left {0.0 0.5}
 set itrim_left 1.1
 set outer_left 2.04
-set outer_right [expr {31.62 + $shift}]
-set itrim_right [expr {32.3 + $shift}]
-set vdd_right [list [expr {32.9 + $shift}] [expr {33.4 + $shift}]]
+
+set line_order {D5 E5 D4 E4 D3 E3 D2 E2 D1 E1 D0 E0 DR}
+set index 0
+foreach net $line_order {
+    set bit_x($net) [expr {$outer_left + $unit_l + 1.26 + 0.5 * $index}]
+    incr index
+}
+
+set outer_right [expr {$bit_x(DR) + 1.32 + $unit_l}]
+set itrim_right [expr {$outer_right + 0.68}]
+set vdd_right [list [expr {$outer_right + 1.28}] [expr {$outer_right + 1.78}]]
+set well_right [expr {$outer_right + 2.13}]
 
 # Units in the 64 places of the unit rows, in pairs that mirror through the array's centre, so
 # that each bit's centroid is the centre. Pair p goes to bit 5 when p is even, to bit 4 when p is
@@ -142,7 +142,7 @@ for {set row 0} {$row < 34} {incr row} {
 
 # DIODES
 set middle [expr {($bit_x(D5) + $bit_x(DR)) / 2.0}]
-set diode_rows 14
+set diode_rows 10
 for {set row 34} {$row < 34 + $diode_rows} {incr row} {
     foreach column {0 1} {
         set y [expr {$array_base + $row * $pitch + $column * $half}]
@@ -186,7 +186,7 @@ foreach strip [list $vdd_left $vdd_right] {
     r nsc [expr {$x1 + 0.165}] [expr {$array_base - 0.85}] [expr {$x2 - 0.165}] [expr {$array_top + 0.25}]
     r mcon [expr {$x1 + 0.165}] [expr {$array_base - 0.8}] [expr {$x2 - 0.165}] [expr {$array_top + 0.2}]
 }
-r nwell -0.35 [expr {$array_base - 1.3}] [expr {33.75 + $shift}] [expr {$array_top + 0.8}]
+r nwell -0.35 [expr {$array_base - 1.3}] $well_right [expr {$array_top + 0.8}]
 
 # the middle strip, joined to the side strips over the top row
 r m1 [expr {$middle - 0.25}] $diode_base [expr {$middle + 0.25}] [expr {$array_top + 1.5}]
@@ -195,6 +195,13 @@ r li [expr {$middle - 0.17}] [expr {$diode_base + 0.15}] [expr {$middle + 0.17}]
 r nsc [expr {$middle - 0.085}] [expr {$diode_base + 0.25}] [expr {$middle + 0.085}] [expr {$array_top + 0.25}]
 r mcon [expr {$middle - 0.085}] [expr {$diode_base + 0.3}] [expr {$middle + 0.085}] [expr {$array_top + 0.2}]
 r m1 [lindex $vdd_left 0] [expr {$array_top + 0.9}] [lindex $vdd_right 1] [expr {$array_top + 1.5}]
+
+# The units' inner ends lie more than 15 um from the side taps, so the middle tap runs on down the
+# channel in local interconnect alone, under the drain stubs, to keep every unit within latch-up
+# distance of a tap.
+r nsd [expr {$middle - 0.2}] [expr {$array_base - 0.5}] [expr {$middle + 0.2}] [expr {$diode_base + 0.5}]
+r li [expr {$middle - 0.17}] [expr {$array_base - 0.45}] [expr {$middle + 0.17}] [expr {$diode_base + 0.5}]
+r nsc [expr {$middle - 0.085}] [expr {$array_base - 0.35}] [expr {$middle + 0.085}] [expr {$diode_base + 0.5}]
 
 # ITRIM lines, joined on metal3 over the VDD join
 set itrim_y [expr {$array_top + 2.2}]
@@ -248,7 +255,7 @@ set left_end $x
 foreach group $groups {
     set group_end [expr {$x + ([llength $group] - 1) * 1.3}]
     set band_end [expr {$bit_x(DR) + 1.2}]
-    if {$group_end > 14.6 && $x < $band_end} { set x $band_end }
+    if {$group_end > $bit_x(D5) - 0.7 && $x < $band_end} { set x $band_end }
     foreach device $group {
         lassign $device name left gate right
         place nfet_01v8 $x $nmos_y w 0.42 l 0.15 nf 1 topc 1 botc 0
@@ -307,7 +314,7 @@ foreach net [array names members] {
 # One substrate tap under the VSS rail. The VDD rail over the inverters joins the two strips of
 # the array and taps the inverters' n-well.
 set left_edge [expr {$left_end - 1.2}]
-set right_edge [expr {max($right_end, 34.1 + $shift)}]
+set right_edge [expr {max($right_end, $well_right + 0.35)}]
 r m1 $left_edge 0 $right_edge 0.6
 r psd [expr {$left_edge + 0.3}] 0.1 [expr {$right_edge - 0.3}] 0.5
 r li [expr {$left_edge + 0.4}] 0.13 [expr {$right_edge - 0.4}] 0.47
