@@ -91,19 +91,19 @@ The 12-seed mismatch run was also run at fast_hot, where the LSB is largest, to 
 Trim unit spread at the major carry
 -----------------------------------
 
-The first-cut trim units (pfet_01v8, 0.42 um x 1 um at about 40 nA) spread by about 15 %, so the 31 to 32 step, which moves all 63 units, had a random part of sqrt(63) x 15 % = 1.2 LSB rms. The units are now 0.42 um x 12 um: the kit's threshold coefficient of 5.86 mV um gives 2.6 mV on 5.04 um2, and at gm/Id = 9.4 /V (tt) the current spread is 2.5 %. 120 such units in one mismatch draw at tt spread 2.2 %. The array's own bench (`signoff sim signoff/trim_dac.toml trim --corner tt --samples 40`, schematic) gives the 31 to 32 step a spread of 0.19 LSB rms, and the worst step of any code over the 40 seeds lies 0.47 LSB from the mean step.
+The first-cut trim units (pfet_01v8, 0.42 um x 1 um at about 40 nA) spread by about 15 %, so the 31 to 32 step, which moves all 63 units, had a random part of sqrt(63) x 15 % = 1.2 LSB rms. Units of 0.42 um x 12 um (2.5 % by the kit's threshold coefficient of 5.86 mV um at gm/Id = 9.4 /V) gave that step a spread of 0.19 LSB rms over 40 seeds at tt (`signoff sim signoff/trim_dac.toml trim --corner tt --samples 40`, schematic), but one of the 12 seeds of the extracted array put it 0.71 LSB off. The units are now 0.42 um x 16 um: 2.26 mV of threshold spread on 6.72 um2 at gm/Id = 8.3 /V gives 1.9 %, and 120 such units in one mismatch draw at tt spread 1.7 %, so the step's random part is about 0.15 LSB rms. With the extracted array the worst step of any code over 12 seeds at tt is 0.29 LSB from the mean step (`signoff run signoff/trim_dac.toml`, row trim_dnl).
 
 Trim bias slow at power-up with the larger units
 ------------------------------------------------
 
-The 64 larger units put about 2.7 pF of gate on ITRIM, which the preamp sank with twice IB. With IB rising with the supply, ITRIM came within 1 % of its final current only 1.0 to 1.1 us after power-up (bench/trim.sp, schematic, tt, slow_cold and fast_hot), long after the first decision at 0.45 us. The sink is now six times IB (twelve NMOS units in the preamp, about 7 uW more at tt), and the diodes are 56 units of 0.42 um x 4 um. Each carries three units' current with a ninth of their gate area per unit of current. Diodes of the units' own size track best but would triple the load on ITRIM, and diodes of 1 um length moved the unit current by 25 % between the corners. The unit current is 37.4 nA at tt, 49.6 nA at slow_cold and 36.3 nA at fast_hot (first cut 40.8, 38.5 and 42.6 nA). With 51 diodes the LSB was 1.25 mV at tt and 1.38 mV at slow_cold on the extracted array, close to the top of the 0.95 to 1.4 mV band, so five diodes were added. In a scratch copy of the offset deck (comparator slice, supply ramp 0.3 us, IB_CMP rising with VDD, biases sampled before each falling clock edge, schematic), ITRIM stays within 1 mV of its final value, about 1 % of the unit current, from 0.55 us on at tt, slow_cold and fast_hot, against 1.05 to 1.15 us with twice IB.
+The 64 larger units put 2.7 pF (12 um units) to 3.7 pF (16 um units) of gate on ITRIM, which the preamp sank with twice IB. With IB rising with the supply and the 12 um units, ITRIM came within 1 % of its final current only 1.0 to 1.1 us after power-up (bench/trim.sp, schematic, tt, slow_cold and fast_hot), long after the first decision at 0.45 us. The sink is now six times IB (twelve NMOS units in the preamp, about 7 uW more at tt), and the diodes are 40 units of 0.42 um x 4 um. Each carries four units' current with a sixteenth of their gate area per unit of current. Diodes of the units' own size track best but would double the load on ITRIM, and diodes of 1 um length moved the unit current by 25 % between the corners. The unit current is 39.2 nA at tt, 50.7 nA at slow_cold and 37.8 nA at fast_hot (extracted, first cut 40.8, 38.5 and 42.6 nA). With the 12 um units and 51 diodes the LSB was 1.25 mV at tt and 1.38 mV at slow_cold, close to the top of the 0.95 to 1.4 mV band, and the diode count was chosen to bring it down. In a scratch copy of the offset deck (comparator slice, supply ramp 0.3 us, IB_CMP rising with VDD, biases sampled before each falling clock edge, schematic), ITRIM stays within 1 mV of its final value, about 1 % of the unit current, from 0.55 us on at tt, slow_cold and fast_hot with the 12 um units (1.05 to 1.15 us with twice IB). With the 16 um units it settles by 0.65 us at tt and fast_hot and 0.75 us at slow_cold, so the first decision must wait until 0.85 us (five wait clocks in cal_sar) or the sink must grow: with eight times IB and 53 diodes it settles by 0.55 us at tt and fast_hot and 0.65 us at slow_cold.
 
 Bit-line capacitance moved between the loads at each carry
 ----------------------------------------------------------
 
-The first drawing of the trim array gave each bit one metal2 line of about 80 um through the array. At code 32 OUTC carried the line of bit 5 and OUTR the five lines of bits 4 to 0 and the rounding line, and at code 31 the other way round. The latch's kickback turns such a capacitance difference into offset, so the extracted 31 to 32 step was about 4 LSB. The offset bench at tt (extracted array, first-cut preamp with the six-times-IB sink, under build/) found code 31 with a residual of 2.25 mV, against 0.60 mV with the schematic array, and a pre-trim offset of -2.54 mV. With the bit lines' wiring capacitance taken out of the extracted netlist the residual was 0.008 mV. Each bit line now has an idle twin on its E node beside it, so that one line of each bit hangs on each load at every code. The units sit next to the switches with the diodes above them, and the rounding unit sits at the bottom edge, so that its line, which hangs on OUTR only during the search, is short. The same run now gives a pre-trim offset of 0.004 mV, a symmetric span (39.2 and 39.3 mV) and a residual of 0.55 mV at code 31, and 12 seeds at tt give at most 1.21 mV (doc/offset_seeds.rst).
+The first drawing of the trim array gave each bit one metal2 line of about 80 um through the array. At code 32 OUTC carried the line of bit 5 and OUTR the five lines of bits 4 to 0 and the rounding line, and at code 31 the other way round. The latch's kickback turns such a capacitance difference into offset, so the extracted 31 to 32 step was about 4 LSB. The offset bench at tt (extracted array, first-cut preamp with the six-times-IB sink, under build/) found code 31 with a residual of 2.25 mV, against 0.60 mV with the schematic array, and a pre-trim offset of -2.54 mV. With the bit lines' wiring capacitance taken out of the extracted netlist the residual was 0.008 mV. Each bit line now has an idle twin on its E node beside it, so that one line of each bit hangs on each load at every code. The units sit next to the switches with the diodes above them, and the rounding unit sits at the bottom edge, so that its line, which hangs on OUTR only during the search, is short. The same run gave a pre-trim offset of 0.004 mV, a symmetric span (39.2 and 39.3 mV) and a residual of 0.55 mV at code 31. With the final array (16 um units, 40 diodes) it gives a pre-trim offset of 0.005 mV, spans of 37.4 and 37.4 mV and a residual of 0.62 mV, and 12 seeds at tt give at most 0.94 mV (doc/offset_seeds.rst).
 
 Rounding unit short of half an LSB in the comparator
 ----------------------------------------------------
 
-Over 12 seeds at tt the residual after calibration lies between -0.007 and +1.21 mV at both the reset and the full-scale level (offset bench, extracted trim array, first-cut preamp with the six-times-IB sink, under build/), so the search truncates more than it rounds. In the array alone the rounding unit moves the load current difference by -0.4995 of a code step at every corner (bench/trim.sp). In a scratch copy of the offset bench at tt, the static trip point with ROUND forced high less that with ROUND low is +0.20 to +0.28 mV at codes 31 and 32, with the schematic and the extracted array alike, against +0.62 mV (half an LSB) by design. The unit's current enters OUTR alone and raises that diode's current by about 5 % in the first-cut load, and the latch's kickback turns the asymmetry of the two loads into about -0.35 mV of offset, so the rounding is mostly taken back. The part in the trim array was the bit-line capacitance (see above). The rest lies in the preamp's load and the latch's kickback and is handed to the preamp's redesign, whose diodes carry about five times the current. If that leaves the rounding short, a half-size unit steered from OUTR during the search to OUTC after it keeps the sum of the load currents constant, which is a change of topology to be reviewed first.
+Over 12 seeds at tt the residual after calibration lies between -0.004 and +0.90 mV at the reset level and between -0.008 and +0.94 mV at full scale (offset bench, extracted trim array, first-cut preamp with the six-times-IB sink, under build/), so the search truncates more than it rounds. In the array alone the rounding unit moves the load current difference by -0.4995 of a code step at every corner (bench/trim.sp). In a scratch copy of the offset bench at tt, with the 12 um units, the static trip point with ROUND forced high less that with ROUND low is +0.20 to +0.28 mV at codes 31 and 32, with the schematic and the extracted array alike, against +0.62 mV (half an LSB) by design. The unit's current enters OUTR alone and raises that diode's current by about 5 % in the first-cut load, and the latch's kickback turns the asymmetry of the two loads into about -0.35 mV of offset, so the rounding is mostly taken back. The part in the trim array was the bit-line capacitance (see above). The rest lies in the preamp's load and the latch's kickback and is handed to the preamp's redesign, whose diodes carry about five times the current. If that leaves the rounding short, a half-size unit steered from OUTR during the search to OUTC after it keeps the sum of the load currents constant, which is a change of topology to be reviewed first.
