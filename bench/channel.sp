@@ -4,7 +4,7 @@ teapix channel: power-up calibration with cal_sar, one 3.0 nA frame and the sing
 .include "bench/cal_sar.inc"
 
 .param tclk=100n tedge=1.5n tsupply=300n
-.param tframe=1.2u
+.param tframe=1.4u
 .param tramp={tframe+32*tclk}
 .param ramp_low=0.05 ramp_high=0.75 ramp_step=5m
 .param tramp_end={tramp+(ramp_high-ramp_low)/ramp_step*tclk}
@@ -24,18 +24,19 @@ rsup vsupply vdd 2
 cdec vdd 0 20p
 
 * BIAS CURRENTS
-* The bias supply is a source of its own, so that vsup carries the channel's current alone.
-vbias vbias 0 {vdd}
-ictia vbias nctia 1u
+* The bias supply is a source of its own, so that vsup carries the channel's current alone. It ramps
+* with the supply, and each bias current comes up with it, as an on-chip bias would.
+vbias vbias 0 pwl(0 0 {tsupply} {vdd})
+ictia vbias nctia pwl(0 0 {tsupply} 1u)
 rctia vbias nctia 10meg
 vmctia nctia ib_ctia 0
-ibuf vbias nbuf 0.5u
+ibuf vbias nbuf pwl(0 0 {tsupply} 0.5u)
 rbuf vbias nbuf 10meg
 vmbuf nbuf ib_buf 0
-icol vbias ncol 1u
+icol vbias ncol pwl(0 0 {tsupply} 1u)
 rcol vbias ncol 10meg
 vmcol ncol ib_col 0
-icmp vbias ncmp 1u
+icmp vbias ncmp pwl(0 0 {tsupply} 1u)
 rcmp vbias ncmp 10meg
 vmcmp ncmp ib_cmp 0
 
@@ -46,13 +47,14 @@ cdet in detcom 40f
 rdet in detcom 10g
 
 * REFERENCES
-vvref vref_s 0 0.40
+* They rise with the supply too.
+vvref vref_s 0 pwl(0 0 {tsupply} 0.40)
 rvref vref_s vref 1k
 cvref vref 0 2p
-vvcl vcl_s 0 0.70
+vvcl vcl_s 0 pwl(0 0 {tsupply} 0.70)
 rvcl vcl_s vcl 1k
 cvcl vcl 0 2p
-vdetcom detcom_s 0 0.5
+vdetcom detcom_s 0 pwl(0 0 {tsupply} 0.5)
 rdetcom detcom_s detcom 1k
 cdetcom detcom 0 2p
 

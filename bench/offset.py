@@ -5,20 +5,39 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure.runlog import NUMBER  # noqa: E402
-from measure.trip import TripError, find_trip, trim_span, worst_magnitude  # noqa: E402
+from measure.trip import TripError, find_trip, settled_at, trim_span, worst_magnitude  # noqa: E402
 
 CLOCK = 100e-9
-SEARCH_START = 18  # the first search clock; CAL_DONE rises near clock 10 and must have risen by then
-STEPS = 14
-WINDOW_RESIDUAL = 40e-3
-WINDOW_PRETRIM = 120e-3
-WINDOW_SPAN = 120e-3
+MAX_STEP = float(os.environ.get("OFFSET_MAX_STEP", "1e-9"))
+SEARCH_START = 14  # the first search clock; CAL_DONE rises near clock 12 and must have risen by then
 GAIN_STEP = 1e-3
 COLUMN_ENDS = (0.0, 0.65)
+
+# Each search first bisects a window that holds every healthy comparator, and falls back to a wide
+# one only when the trip lies outside it, so a failing seed still prints its figure.
+# A window is (below, above, steps) about the centre. A span window is (nearest, farthest, steps)
+# away from the mid-code trip, upwards for code 0 and downwards for code 63.
+RESIDUAL = ((6e-3, 6e-3, 10), (40e-3, 40e-3, 13))
+PRETRIM = ((120e-3, 120e-3, 11),)
+SPAN = ((12e-3, 72e-3, 10), (0.0, 120e-3, 12))
+
+# The bias counts as settled when the one-clock mean of each of these voltages stays within
+# BIAS_TOLERANCE of that mean at the last decision of the search.
+BIAS_NODES = {"tail": "v(vdd)-v(xcmp.xcore.pb)", "trim": "v(vdd)-v(xcmp.itrim)", "mirror": "v(ib_cmp)",
+              "common_source": "v(xcmp.xcore.cs)"}
+BIAS_TOLERANCE = 1e-3
+
+# The pair's saturation voltage is taken as 5 kT/q from node voltages, which extraction keeps. The
+# pair runs in moderate inversion (gm/Id 11 to 16 /V), where BSIM's own vdsat for it on the
+# schematic is 88, 118 and 149 mV at slow_cold, tt and fast_hot, against 100, 129 and 154 mV here.
+SATURATION_THERMALS = 5
+BOLTZMANN_OVER_Q = 8.617333e-5
 
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
@@ -33,6 +52,7 @@ class Session:
     """One ngspice process in pipe mode: one circuit, one mismatch draw, one transient that stops and resumes."""
 
     def __init__(self, deck, log):
+        self.folder = deck.parent
         self.log = open(log, "w")
         self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=deck.parent, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
@@ -66,7 +86,7 @@ class Session:
         """Advance the transient to just past time."""
         if time <= self.now:
             raise BenchError(f"the transient is at {self.now:.4g} s, past {time:.4g} s")
-        start = "resume" if self.started else "tran 1n 100u"
+        start = "resume" if self.started else f"tran {MAX_STEP:.3g} 100u"
         output = self.command(f"delete all\nstop when time > {time:.6e}\n{start}")
         if "interrupted" not in output:
             raise BenchError(f"the transient did not stop at {time:.4g} s")
@@ -77,15 +97,15 @@ class Session:
         self.command("\n".join(f"alter {name} dc={value:.9g}" for name, value in levels.items()))
 
     def values(self, **expressions):
-        """The present value of each expression, by name. A device quantity (@m...) is a present value already."""
+        """The present value of each expression, by name."""
         lines = [f"let probe_{name} = {expression}" for name, expression in expressions.items()]
         lines.append("let last_index = length(time) - 1")
         for name, expression in expressions.items():
-            lines.append(f"print probe_{name}" if "@" in expression else f"print probe_{name}[last_index]")
+            lines.append(f"print probe_{name}[last_index]")
         output = self.command("\n".join(lines))
         found = {}
         for name in expressions:
-            match = re.search(rf"^probe_{name}(?:\[last_index\])?\s*=\s*({NUMBER})\s*$", output, re.M)
+            match = re.search(rf"^probe_{name}\[last_index\]\s*=\s*({NUMBER})\s*$", output, re.M)
             if not match:
                 raise BenchError(f"no value of {name} in ngspice's answer")
             found[name] = float(match[1])
@@ -104,9 +124,10 @@ class Session:
 class Comparator:
     """Decisions one clock each, the ramp level and the forced code set just before the clock edge."""
 
-    def __init__(self, session, vdd):
+    def __init__(self, session, vdd, temperature):
         self.session = session
         self.vdd = vdd
+        self.saturation = SATURATION_THERMALS * BOLTZMANN_OVER_Q * (temperature + 273.15)
         self.clock = SEARCH_START
         self.columns = []
 
@@ -124,10 +145,9 @@ class Comparator:
         found = {}
         if probe:
             self.session.run_to((self.clock + 0.48) * CLOCK)
-            found = self.session.values(
-                split="v(xcmp.outc) - v(xcmp.outr)",
-                margin_c="abs(@m.xcmp.xpre.xpc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcmp.xpre.xpc.msky130_fd_pr__pfet_01v8_lvt[vdsat])",
-                margin_r="abs(@m.xcmp.xpre.xpr.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcmp.xpre.xpr.msky130_fd_pr__pfet_01v8_lvt[vdsat])")
+            found = self.session.values(split="v(xcmp.outc) - v(xcmp.outr)",
+                                        drain_c="v(xcmp.xcore.cs) - v(xcmp.outc)",
+                                        drain_r="v(xcmp.xcore.cs) - v(xcmp.outr)")
         self.session.run_to((self.clock + 0.98) * CLOCK)
         self.clock += 1
         now = self.session.values(dout="v(dout)", doutb="v(doutb)", column="v(col)")
@@ -136,18 +156,24 @@ class Comparator:
             raise BenchError(f"DOUT {now['dout']:.3f} V and DOUTB {now['doutb']:.3f} V are no decision at ramp {level:.6f} V")
         return (now["dout"] > now["doutb"], found) if probe else now["dout"] > now["doutb"]
 
-    def offset(self, centre, below, above):
-        """The trip point less the column, by bisection in a window about the given centre."""
-        self.columns = []
-        trip = find_trip(self.decide, centre - below, centre + above, STEPS)
-        return trip - sum(self.columns) / len(self.columns)
+    def offset(self, centre, windows):
+        """The trip point less the column, by bisection in the first window about centre that holds it."""
+        for index, (below, above, steps) in enumerate(windows):
+            self.columns = []
+            try:
+                trip = find_trip(self.decide, centre - below, centre + above, steps)
+            except TripError:
+                if index == len(windows) - 1:
+                    raise
+                continue
+            return trip - sum(self.columns) / len(self.columns)
 
     def gain(self, column, offset):
         """Preamp gain and the pair's least saturation margin, from two clocks either side of the trip point."""
         _, low = self.decide(column + offset - GAIN_STEP, probe=True)
         _, high = self.decide(column + offset + GAIN_STEP, probe=True)
         gain = (high["split"] - low["split"]) / (2 * GAIN_STEP)
-        margin = min(low["margin_c"], low["margin_r"], high["margin_c"], high["margin_r"])
+        margin = min(low["drain_c"], low["drain_r"], high["drain_c"], high["drain_r"]) - self.saturation
         return gain, margin
 
     def wait_until(self, clock):
@@ -167,8 +193,18 @@ def write_deck(folder):
     return path
 
 
+def measure(session, name, text):
+    """One ngspice measure by name. A measure that fails stops the bench, so no old value is used."""
+    output = session.command(f"meas tran {name} {text}")
+    match = re.search(rf"^{name}\s*=\s*({NUMBER})", output, re.M)
+    if not match:
+        raise BenchError(f"the measure {name} ({text}) found nothing")
+    return float(match[1])
+
+
 def calibrate(session, vdd):
-    """Power-up with cal_sar in the loop. Returns the clocks to CAL_DONE, the code and the column level."""
+    """Power-up with cal_sar in the loop. Returns the clocks to CAL_DONE, the code, the column level
+    and the time from the bias settling to the first decision."""
     session.run_to((SEARCH_START - 0.02) * CLOCK)
     trace = session.values(done="v(cal_done)", column="v(col)", round="v(round)", cal="v(cal)",
                            **{f"bit{bit}": f"v(trim{bit})" for bit in range(6)})
@@ -176,18 +212,37 @@ def calibrate(session, vdd):
         raise BenchError(f"CAL_DONE is still low at {session.now * 1e6:.2f} us")
     if trace["round"] > vdd / 2 or trace["cal"] > vdd / 2:
         raise BenchError("ROUND or CAL is still high after CAL_DONE")
-    output = session.command(f"meas tran t_done when v(cal_done)={vdd / 2:.6g} rise=1")
-    match = re.search(rf"^t_done\s*=\s*({NUMBER})", output, re.M)
-    if not match:
-        raise BenchError("CAL_DONE never crossed half the supply")
     code = sum(1 << bit for bit in range(6) if trace[f"bit{bit}"] > vdd / 2)
-    return float(match[1]) / CLOCK, code, trace["column"]
+    done = measure(session, "t_done", f"when v(cal_done)={vdd / 2:.6g} rise=1")
 
+    # BIAS SETTLING AGAINST THE FIRST DECISION
+    # The latch takes the top bit on the falling clock edge before trim4 is first set, and the last
+    # bit on the falling edge before CAL_DONE rises. Each bias voltage ripples with the clock, so its
+    # mean over one clock is compared with that mean at the last decision, after which CAL and ROUND
+    # move the common source.
+    first = measure(session, "t_first", f"when v(trim4)={vdd / 2:.6g} rise=1")
+    first_decision = (math.floor(first / CLOCK) - 0.5) * CLOCK
+    last_decision = (math.floor(done / CLOCK) - 0.5) * CLOCK
+    lines = [f"let bias_{name} = {expression}" for name, expression in BIAS_NODES.items()]
+    lines += ["set wr_singlescale", "set wr_vecnames", "wrdata bias.data " + " ".join(f"bias_{name}" for name in BIAS_NODES)]
+    session.command("\n".join(lines))
+    data = session.folder / "bias.data"
+    try:
+        with data.open() as stream:
+            names = stream.readline().split()
+            rows = np.loadtxt(stream, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{data}: {error}") from None
+    if names != ["time", *(f"bias_{name}" for name in BIAS_NODES)] or rows.shape[1] != len(names):
+        raise BenchError(f"{data} holds the columns {names}")
+    settled = {name: settled_at(rows[:, 0], rows[:, index + 1], last_decision, BIAS_TOLERANCE, CLOCK)
+               for index, name in enumerate(BIAS_NODES)}
+    return done / CLOCK, code, trace["column"], first_decision, settled
 
 def frame(session, comparator):
     """One 4.5 nA frame from the reset state, ending with the row selected and the column settled."""
     start = comparator.clock
-    session.set(vsh2c=0, vrselc=0)
+    session.set(vsh2c=0, vrselc=0, vclkon=0)
     comparator.wait_until(start + 5)
     session.run_to((start + 5) * CLOCK + 2e-9)
     session.set(vrstc=0)
@@ -202,6 +257,7 @@ def frame(session, comparator):
     comparator.wait_until(start + 27)
     session.set(vrselc=1)
     comparator.wait_until(start + 32)
+    session.set(vclkon=1)
     return session.values(column="v(col)")["column"]
 
 
@@ -209,40 +265,45 @@ def column_end(session, comparator, level):
     """Pair margin with the row off and the column held at level from the bench through 1 kOhm."""
     session.set(vrselc=0, vcolb=level)
     session.command("alter rcolb = 1k")
-    comparator.wait_until(comparator.clock + 3)
+    comparator.wait_until(comparator.clock + 1)
     _, found = comparator.decide(level, probe=True)
-    return min(found["margin_c"], found["margin_r"])
+    return min(found["drain_c"], found["drain_r"]) - comparator.saturation
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    temperature = float(os.environ["SIGNOFF_TEMP"])
     subprocess.run(["make", "-s", "build/cal_sar.vvp"], cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
     session = Session(write_deck(folder), folder / "offset.log")
-    comparator = Comparator(session, vdd)
+    comparator = Comparator(session, vdd, temperature)
     figures = {}
     try:
         # CALIBRATION AT POWER-UP
-        clocks, code, column_reset = calibrate(session, vdd)
-        figures |= {"cal_clocks": clocks, "code": code, "col_reset_v": column_reset}
+        clocks, code, column_reset, first_decision, settled = calibrate(session, vdd)
+        last_settled = max(settled.values())
+        figures |= {"cal_clocks": clocks, "code": code, "col_reset_v": column_reset,
+                    "first_decision_us": 1e6 * first_decision, "bias_settled_us": 1e6 * last_settled,
+                    "bias_spare_clocks": (first_decision - last_settled) / CLOCK}
+        figures |= {f"settled_{name}_us": 1e6 * value for name, value in settled.items()}
 
         # RESET LEVEL, CODE FOUND
-        residual_reset = comparator.offset(column_reset, WINDOW_RESIDUAL, WINDOW_RESIDUAL)
+        residual_reset = comparator.offset(column_reset, RESIDUAL)
         gain_reset, margin_reset = comparator.gain(column_reset, residual_reset)
 
         # RESET LEVEL, FORCED CODES
         comparator.code(32)
-        pretrim = comparator.offset(column_reset, WINDOW_PRETRIM, WINDOW_PRETRIM)
+        pretrim = comparator.offset(column_reset, PRETRIM)
         comparator.code(0)
-        at_bottom = comparator.offset(column_reset + pretrim, 0.0, WINDOW_SPAN)
+        at_bottom = comparator.offset(column_reset + pretrim, [(-near, far, steps) for near, far, steps in SPAN])
         comparator.code(63)
-        at_top = comparator.offset(column_reset + pretrim, WINDOW_SPAN, 0.0)
+        at_top = comparator.offset(column_reset + pretrim, [(far, -near, steps) for near, far, steps in SPAN])
         comparator.code(None)
         span, step = trim_span(pretrim, at_bottom, at_top)
 
         # FULL-SCALE LEVEL, CODE FOUND
         column_full = frame(session, comparator)
-        residual_full = comparator.offset(column_full, WINDOW_RESIDUAL, WINDOW_RESIDUAL)
+        residual_full = comparator.offset(column_full, RESIDUAL)
         gain_full, margin_full = comparator.gain(column_full, residual_full)
 
         # ENDS OF THE COLUMN RANGE

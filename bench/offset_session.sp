@@ -15,15 +15,16 @@ rsup vsupply vdd 2
 cdec vdd 0 20p
 
 * BIAS CURRENTS
-* The bias supply is at its level from the start, as the bench's current sources would be.
-vbias vbias 0 {vdd}
-ictia vbias ib_ctia 1u
+* Each bias current comes up with the supply, as an on-chip bias would, and reaches its level only
+* when VDD does.
+vbias vbias 0 pwl(0 0 {tsupply} {vdd})
+ictia vbias ib_ctia pwl(0 0 {tsupply} 1u)
 rctia vbias ib_ctia 10meg
-ibuf vbias ib_buf 0.5u
+ibuf vbias ib_buf pwl(0 0 {tsupply} 0.5u)
 rbuf vbias ib_buf 10meg
-icol vbias ib_col 1u
+icol vbias ib_col pwl(0 0 {tsupply} 1u)
 rcol vbias ib_col 10meg
-icmp vbias ib_cmp 1u
+icmp vbias ib_cmp pwl(0 0 {tsupply} 1u)
 rcmp vbias ib_cmp 10meg
 
 * DETECTOR
@@ -31,17 +32,22 @@ rcmp vbias ib_cmp 10meg
 idet in detcom {iph}
 cdet in detcom 40f
 rdet in detcom 10g
-vdetcom detcom 0 0.45
+vdetcom detcom 0 pwl(0 0 {tsupply} 0.45)
 
 * REFERENCES
-vvref vref_s 0 0.40
+* They rise with the supply too.
+vvref vref_s 0 pwl(0 0 {tsupply} 0.40)
 rvref vref_s vref 1k
-vvcl vcl_s 0 0.70
+vvcl vcl_s 0 pwl(0 0 {tsupply} 0.70)
 rvcl vcl_s vcl 1k
 
 * CLOCK AND LOGIC RESET
 * VDD passes 90 % at 270 ns, so rst_n is released 2 ns after the clock edge at 300 ns.
-vclk clk_s 0 pulse(0 {vdd} 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
+* The search holds CLK high (latch in reset) through the full-scale frame, which only sets the
+* column level, because the latch's edges set most of the time steps.
+vclk clk_p 0 pulse(0 {vdd} 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
+vclkon clkon 0 1
+bclk clk_s 0 v = v(clkon)*v(clk_p) + (1-v(clkon))*v(vdd)
 rclk clk_s clk 500
 vrstn rst_n_s 0 pwl(0 0 {3*tclk+2n} 0 {3*tclk+2n+tedge} {vdd})
 rrstn rst_n_s rst_n 1k
@@ -111,8 +117,9 @@ xldout dout 0 0 vdd vdd dout_load sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(round) v(cal)
-+ v(col) v(dout) v(doutb) v(xcmp.outc) v(xcmp.outr)
+save v(vdd) v(clk) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(round) v(cal)
++ v(col) v(dout) v(doutb) v(xcmp.outc) v(xcmp.outr) v(xcmp.itrim) v(ib_cmp)
++ v(xcmp.xcore.cs) v(xcmp.xcore.rin) v(xcmp.xcore.pb)
 .endc
 
 .end

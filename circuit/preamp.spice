@@ -1,4 +1,4 @@
-.subckt preamp COL RAMP CAL OUTC OUTR ITRIM IB VDD VSS
+.subckt preamp COL RAMP CAL OUTC OUTR CS RIN PB ITRIM IB VDD VSS
 
 * BIAS
 * IB is pushed in from VDD and terminated here. Every NMOS current is a count of one 1 um x 1 um

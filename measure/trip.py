@@ -1,5 +1,7 @@
 import math
 
+import numpy as np
+
 
 class TripError(Exception):
     pass
@@ -63,3 +65,25 @@ def trim_span(at_middle, at_bottom, at_top):
     span = min(at_bottom - at_middle, at_middle - at_top)
     step = (at_bottom - at_top) / 63
     return span, step
+
+
+def settled_at(time, values, until, tolerance, window):
+    """The time from which the mean of values over the preceding window stays within tolerance of
+    that mean at until. The window mean removes a ripple of that period, such as a clock's."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise TripError("the settling trace needs matching time and value arrays of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values)) and np.all(np.diff(time) >= 0)):
+        raise TripError("the settling trace is not finite or its time runs backwards")
+    if not (tolerance > 0 and window > 0 and time[0] + window < until <= time[-1]):
+        raise TripError(f"no window of {window!r} s before {until!r} s inside the trace")
+
+    grid = np.linspace(time[0], until, int(np.ceil((until - time[0]) / window * 200)) + 1)
+    level = np.interp(grid, time, values)
+    area = np.concatenate(([0.0], np.cumsum((level[1:] + level[:-1]) * np.diff(grid) / 2)))
+    span = int(round(window / (grid[1] - grid[0])))
+    mean = (area[span:] - area[:-span]) / (grid[span:] - grid[:-span])
+    ends = grid[span:]
+    outside = np.nonzero(np.abs(mean - mean[-1]) > tolerance)[0]
+    return float(ends[0] if outside.size == 0 else ends[outside[-1] + 1])

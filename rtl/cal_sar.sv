@@ -1,7 +1,9 @@
 // Power-up offset search of the column comparator, one trim bit per clock.
 `timescale 1ns / 1ps
 
-module cal_sar (
+module cal_sar #(
+    parameter int WAIT_CLOCKS = 4  // clocks between reset release and the first decision, less one
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       dout,
@@ -12,22 +14,25 @@ module cal_sar (
 );
 
     // SEARCH STATE
-    logic       waiting;
+    logic [2:0] wait_count;
     logic [2:0] bit_index;
 
-    // A set bit is kept while DOUT stays high, because a higher code moves the
-    // comparator towards DOUT low. The rounding unit adds half an LSB towards
-    // DOUT high during the search, so the kept code rounds instead of truncating.
+    // The comparator's bias rises with the supply and settles a few clocks after
+    // it, so the search waits WAIT_CLOCKS clocks after reset before its first
+    // decision. A set bit is kept while DOUT stays high, because a higher code
+    // moves the comparator towards DOUT low. The rounding unit adds half an LSB
+    // towards DOUT high during the search, so the kept code rounds instead of
+    // truncating.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            trim      <= 6'b100000;
-            round     <= 1'b1;
-            cal       <= 1'b1;
-            cal_done  <= 1'b0;
-            waiting   <= 1'b1;
-            bit_index <= 3'd5;
-        end else if (waiting) begin
-            waiting <= 1'b0;
+            trim       <= 6'b100000;
+            round      <= 1'b1;
+            cal        <= 1'b1;
+            cal_done   <= 1'b0;
+            wait_count <= 3'(WAIT_CLOCKS);
+            bit_index  <= 3'd5;
+        end else if (wait_count != 3'd0) begin
+            wait_count <= wait_count - 3'd1;
         end else if (!cal_done) begin
             trim[bit_index] <= dout;
             if (bit_index == 3'd0) begin

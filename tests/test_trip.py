@@ -2,7 +2,9 @@ import math
 
 import pytest
 
-from measure.trip import TripError, find_trip, trim_span, worst_magnitude
+import numpy as np
+
+from measure.trip import TripError, find_trip, settled_at, trim_span, worst_magnitude
 
 
 def comparator(trip):
@@ -84,3 +86,47 @@ def test_span_takes_the_smaller_excursion(bottom, top, smaller):
 def test_span_rejects_reversed_or_missing_trim(middle, bottom, top):
     with pytest.raises(TripError):
         trim_span(middle, bottom, top)
+
+
+# BIAS SETTLING
+TAU = 50e-9
+PERIOD = 100e-9
+
+
+def exponential(sign=1.0, ripple=5e-3):
+    time = np.linspace(0, 1.2e-6, 12001)
+    values = 0.8 + sign * (1 - np.exp(-time / TAU)) * 0.3 + ripple * np.sin(2 * np.pi * time / PERIOD)
+    return time, values
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_settling_of_a_known_exponential(sign):
+    # The one-period mean of 0.3 (1 - exp(-t / tau)) is within 1 mV of its end value from
+    # t = tau ln(0.3 tau / period (e^(period / tau) - 1) / 1e-3), about 400 ns.
+    expected = TAU * math.log(0.3 * TAU / PERIOD * (math.exp(PERIOD / TAU) - 1) / 1e-3)
+    time, values = exponential(sign)
+    assert settled_at(time, values, 1.15e-6, 1e-3, PERIOD) == pytest.approx(expected, abs=2e-9)
+
+
+def test_slower_bias_settles_later():
+    time, fast = exponential()
+    slow = 0.8 + 0.3 * (1 - np.exp(-time / (2 * TAU)))
+    assert settled_at(time, slow, 1.15e-6, 1e-3, PERIOD) > 1.7 * settled_at(time, fast, 1.15e-6, 1e-3, PERIOD)
+
+
+@pytest.mark.parametrize("case", ["short", "nan", "backwards", "beyond", "lengths"])
+def test_settling_needs_a_usable_trace(case):
+    time, values = exponential()
+    until = 1.15e-6
+    if case == "short":
+        until = 0.5 * PERIOD
+    elif case == "nan":
+        values[100] = math.nan
+    elif case == "backwards":
+        time = time[::-1].copy()
+    elif case == "beyond":
+        until = 2e-6
+    elif case == "lengths":
+        values = values[:-1]
+    with pytest.raises(TripError):
+        settled_at(time, values, until, 1e-3, PERIOD)
