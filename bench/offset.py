@@ -14,9 +14,12 @@ from measure.runlog import NUMBER  # noqa: E402
 from measure.trip import TripError, find_trip, settled_at, trim_span, worst_magnitude  # noqa: E402
 
 CLOCK = 100e-9
-MAX_STEP = float(os.environ.get("OFFSET_MAX_STEP", "1e-9"))
+MAX_STEP = 1e-9
 SEARCH_START = 14  # the first search clock; CAL_DONE rises near clock 12 and must have risen by then
 GAIN_STEP = 1e-3
+# A large step and then a small one of the other sign, each held one clock, as a trim step lands
+# 50 ns before the latch decides.
+SETTLING_STEPS = ((-16e-3, 0.3e-3), (16e-3, -0.3e-3))
 COLUMN_ENDS = (0.0, 0.65)
 
 # Each search first bisects a window that holds every healthy comparator, and falls back to a wide
@@ -176,6 +179,14 @@ class Comparator:
         margin = min(low["drain_c"], low["drain_r"], high["drain_c"], high["drain_r"]) - self.saturation
         return gain, margin
 
+    def settling(self, trip):
+        """Wrong decisions on the small step after the large one, either way round."""
+        wrong = 0
+        for large, small in SETTLING_STEPS:
+            wrong += self.decide(trip + large) != (large < 0)
+            wrong += self.decide(trip + small) != (small < 0)
+        return wrong
+
     def wait_until(self, clock):
         """Advance to just before the rising edge of the given clock."""
         while self.clock < clock:
@@ -251,12 +262,10 @@ def frame(session, comparator):
     comparator.wait_until(start + 6)
     session.set(vsh1c=0)
     comparator.wait_until(start + 24)
-    session.set(vsh2c=1)
+    session.set(vsh2c=1, vrselc=1)
     comparator.wait_until(start + 26)
     session.set(vsh2c=0)
-    comparator.wait_until(start + 27)
-    session.set(vrselc=1)
-    comparator.wait_until(start + 32)
+    comparator.wait_until(start + 31)
     session.set(vclkon=1)
     return session.values(column="v(col)")["column"]
 
@@ -290,6 +299,7 @@ def main():
         # RESET LEVEL, CODE FOUND
         residual_reset = comparator.offset(column_reset, RESIDUAL)
         gain_reset, margin_reset = comparator.gain(column_reset, residual_reset)
+        settling_wrong = comparator.settling(column_reset + residual_reset)
 
         # RESET LEVEL, FORCED CODES
         comparator.code(32)
@@ -320,6 +330,7 @@ def main():
         "span_low_mv": 1e3 * (at_bottom - pretrim),
         "span_high_mv": 1e3 * (pretrim - at_top),
         "lsb_mv": 1e3 * step,
+        "settling_wrong": settling_wrong,
         "gain_reset": gain_reset,
         "gain_fs": gain_full,
         "margin_reset_mv": 1e3 * margin_reset,

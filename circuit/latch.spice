@@ -42,9 +42,4 @@ xq6 DOUTB DOUT Q2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xq7 DOUTB SETD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xq8 DOUTB DOUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* estimated wire loads
-cwset SET VSS 1f
-cwclr CLR VSS 1f
-cwdout DOUT VSS 2f
-cwdoutb DOUTB VSS 2f
 .ends
