@@ -12,7 +12,28 @@ box 0 0 0 0
 # name type w l left gate right, where left and right are the nets of its two diffusion strips.
 # A tap is "tap NET".
 set groups {
+    n {
+        {tap VSS}
+        {xib1 nfet_01v8 1 1 VSS IB IB} {xib2 nfet_01v8 1 1 IB IB VSS}
+        {xnt1 nfet_01v8 1 1 VSS IB PB} {xnt2 nfet_01v8 1 1 PB IB VSS}
+        {xnt3 nfet_01v8 1 1 VSS IB PB} {xnt4 nfet_01v8 1 1 PB IB VSS}
+        {tap VSS}
+        {xnu1 nfet_01v8 1 1 VSS IB ITRIM} {xnu2 nfet_01v8 1 1 ITRIM IB VSS}
+        {xnu3 nfet_01v8 1 1 VSS IB ITRIM} {xnu4 nfet_01v8 1 1 ITRIM IB VSS}
+        {xnu5 nfet_01v8 1 1 VSS IB ITRIM} {xnu6 nfet_01v8 1 1 ITRIM IB VSS}
+        {tap VSS}
+        {xnu7 nfet_01v8 1 1 VSS IB ITRIM} {xnu8 nfet_01v8 1 1 ITRIM IB VSS}
+        {xnu9 nfet_01v8 1 1 VSS IB ITRIM} {xnu10 nfet_01v8 1 1 ITRIM IB VSS}
+        {xnu11 nfet_01v8 1 1 VSS IB ITRIM} {xnu12 nfet_01v8 1 1 ITRIM IB VSS}
+        {tap VSS}
+        {xicn nfet_01v8 0.42 0.15 VSS CAL CALB}
+        {xscn nfet_01v8 1 0.15 COL CAL RIN} {xsrn nfet_01v8 1 0.15 RIN CALB RAMP}
+        {tap VSS}
+    }
     pv {
+        {tap VDD}
+        {xicp pfet_01v8 0.84 0.15 VDD CAL CALB}
+        {xscp pfet_01v8_lvt 1 0.35 COL CALB RIN} {xsrp pfet_01v8_lvt 1 0.35 RIN CAL RAMP}
         {tap VDD}
         {xpb1 pfet_01v8 2 1 VDD PB PB} {xpb2 pfet_01v8 2 1 VDD PB PB}
         {xt1 pfet_01v8 2 1 VDD PB CS} {xt2 pfet_01v8 2 1 VDD PB CS} {xt3 pfet_01v8 2 1 VDD PB CS}
@@ -45,27 +66,6 @@ set groups {
         {xlc5 nfet_01v8_lvt 2 1 OUTC OUTC VSS} {xlr5 nfet_01v8_lvt 2 1 OUTR OUTR VSS} {xxc5 nfet_01v8_lvt 2 1 OUTC OUTR VSS}
         {xlc6 nfet_01v8_lvt 2 1 OUTC OUTC VSS} {xxr5 nfet_01v8_lvt 2 1 OUTR OUTC VSS} {xlr6 nfet_01v8_lvt 2 1 OUTR OUTR VSS}
         {tap VSS}
-        {xib1 nfet_01v8 1 1 VSS IB IB} {xib2 nfet_01v8 1 1 IB IB VSS}
-        {xnt1 nfet_01v8 1 1 VSS IB PB} {xnt2 nfet_01v8 1 1 PB IB VSS}
-        {xnt3 nfet_01v8 1 1 VSS IB PB} {xnt4 nfet_01v8 1 1 PB IB VSS}
-        {tap VSS}
-        {xnu1 nfet_01v8 1 1 VSS IB ITRIM} {xnu2 nfet_01v8 1 1 ITRIM IB VSS}
-        {xnu3 nfet_01v8 1 1 VSS IB ITRIM} {xnu4 nfet_01v8 1 1 ITRIM IB VSS}
-        {xnu5 nfet_01v8 1 1 VSS IB ITRIM} {xnu6 nfet_01v8 1 1 ITRIM IB VSS}
-        {tap VSS}
-        {xnu7 nfet_01v8 1 1 VSS IB ITRIM} {xnu8 nfet_01v8 1 1 ITRIM IB VSS}
-        {xnu9 nfet_01v8 1 1 VSS IB ITRIM} {xnu10 nfet_01v8 1 1 ITRIM IB VSS}
-        {xnu11 nfet_01v8 1 1 VSS IB ITRIM} {xnu12 nfet_01v8 1 1 ITRIM IB VSS}
-        {tap VSS}
-        {xicn nfet_01v8 0.42 0.15 VSS CAL CALB}
-        {xscn nfet_01v8 1 0.15 COL CAL RIN} {xsrn nfet_01v8 1 0.15 RIN CALB RAMP}
-        {tap VSS}
-    }
-    pv {
-        {tap VDD}
-        {xicp pfet_01v8 0.84 0.15 VDD CAL CALB}
-        {xscp pfet_01v8_lvt 1 0.35 COL CALB RIN} {xsrp pfet_01v8_lvt 1 0.35 RIN CAL RAMP}
-        {tap VDD}
     }
     n {
         {tap VSS}
