@@ -214,8 +214,8 @@ def measure(session, name, text):
 
 
 def calibrate(session, vdd):
-    """Power-up with cal_sar in the loop. Returns the clocks to CAL_DONE, the code, the column level
-    and the time from the bias settling to the first decision."""
+    """Power-up with cal_sar in the loop. Returns the clocks to CAL_DONE, the code, the column level,
+    the time of the first decision and the time at which each bias voltage settled."""
     session.run_to((SEARCH_START - 0.02) * CLOCK)
     trace = session.values(done="v(cal_done)", column="v(col)", round="v(round)", cal="v(cal)",
                            **{f"bit{bit}": f"v(trim{bit})" for bit in range(6)})
@@ -249,6 +249,7 @@ def calibrate(session, vdd):
     settled = {name: settled_at(rows[:, 0], rows[:, index + 1], last_decision, BIAS_TOLERANCE, CLOCK)
                for index, name in enumerate(BIAS_NODES)}
     return done / CLOCK, code, trace["column"], first_decision, settled
+
 
 def frame(session, comparator):
     """One 4.5 nA frame from the reset state, ending with the row selected and the column settled."""

@@ -87,3 +87,28 @@ Offset spread at fast_hot with mismatch
 ---------------------------------------
 
 The 12-seed mismatch run was also run at fast_hot, where the LSB is largest, to show the rounding unit there. The worst seed's residual was 13.0 mV and 10 of 12 seeds missed 1.5 mV, with a pre-trim sigma of 31.7 mV against 4.7 mV at tt. The residual at the reset level stays small, but the full-scale residual does not. At the fast_hot reset column (0.28 V) the preamp pair keeps only 7 to 60 mV of saturation margin over the seeds, so its gain there differs from its gain at full scale, and the code found at the reset level no longer cancels the offset at full scale. The search windows of the first bench (10 and 40 mV) were also too narrow for two of these seeds, which stopped the bench. They are now 40 and 120 mV, with 14 bisection steps. The row offset_rounding keeps this run in CI and is on the pending list. The likely fix is a lower preamp output common mode (more drain headroom for the pair) or a lower column reset level at fast_hot.
+
+Bias settling hidden by the clock ripple
+----------------------------------------
+
+With every bench bias ramping with the supply, the first attempt took the bias as settled when each bias voltage stayed within 1 mV of its final value. The tail, trim and mirror gates ripple by 4 to 12 mV, and the common source by 38 mV, at every clock edge (latch kickback and the kit buffers' supply current), so that test never settled before the end of calibration. The offset bench now compares the one-clock mean of each voltage with its mean at the last decision (measure.trip.settled_at). With one wait clock the first decision came 0.5 clock after the bias settled at slow_cold (schematic, first-cut comparator), so cal_sar now waits four clocks. The first decision is at 0.75 us and CAL_DONE at 13.02 clocks. The offset bench prints bias_spare_clocks: 1.97 at tt, 1.71 at slow_cold and 2.17 at fast_hot with the extracted core and the trim array of six times IB (its diodes settle last, near 0.55 us).
+
+Offset bench run time
+---------------------
+
+One offset run took 106 s at tt on the first cut (schematic, 132 clocks). A 2 ns maximum step in place of 1 ns gave the same figures to 3 uV and no saving (94 s against 93 s), because the latch's edges set the steps, so the step stays 1 ns. The searches now bisect a window that holds every healthy comparator first (residual ±6 mV in 10 steps, span 12 to 72 mV from mid-code in 10 steps, pre-trim ±120 mV in 11 steps) and fall back to the wide window only when the trip lies outside it. The latch clock is held in reset through the full-scale frame and the column ends wait one clock instead of three. The same circuit then ran in 83 s with the full-scale residual 3 uV from the longer search. With the extracted core and the new loads one run takes 92 to 100 s.
+
+Preamp gain of the reviewed load
+--------------------------------
+
+The reviewed load (diode and cross-coupled units at 3:2) gives a gain near 2, not 5, because the loads sit near weak inversion (gm/Id about 21 /V) and the pair in moderate inversion (13 /V). A gain of 4 needs gm_x/gm_d near 5/6, and the output common mode at fast_hot must stay near 0.41 V for 100 mV of pair margin at the 0.29 V reset column. A load that is wide and long enough for that common mode (W 36 um per diode at L 2) gives 4.7 to 5.9 of gain with 129 mV of margin but a differential time constant near 100 ns. Short units (L 0.5) have a higher threshold, so they do not lower the common mode, and at 7:6 their gain spread over 12 seeds at slow_cold was 3.6 to 15.8. The load is now six diode and five cross units of W 2, L 1 per side. On the schematic (.op and .ac, no wiring) its gain is 4.08 at tt, 4.62 at slow_cold and 3.56 at fast_hot at the reset column, its time constant 10.5 ns, and its gain over 12 seeds stays within 3.85 to 5.33 at tt. At fast_hot it misses both the gain of 4 (3.45 extracted) and the 100 mV margin (89 mV extracted). No sizing of this load met gain, margin, settling and the seed spread together, so this stays open.
+
+Latch decided one way on the extracted core
+-------------------------------------------
+
+The first drawn core decided SET at every input within ±3 mV at all three corners (core bench, extracted), and after the latch was mirrored about its tail it decided CLR at every input. The latch's outputs were not loaded alike: SET ran beside CLK on the gate tracks (3.5 fF against 1.2 fF for CLR) and PR beside SETB. The latch devices are now a mirror image about the clocked tail, SET and CLR are joined at their own inverters, and their tracks lie between tracks that do not reach the latch. SET and CLR now carry 19.5 and 19.8 fF, and the core bench makes no wrong decision at the three corners (extracted).
+
+Memory of the preamp after a large step
+---------------------------------------
+
+The offset bench now decides on a small step (0.3 mV) one clock after a large one (16 mV) of the other sign. On the extracted core both such decisions read wrong at every corner. A further trial at tt read 0.6 mV wrong and 1.0 mV right after the 16 mV step, and 0.3 mV right after a 2 mV step, so about 4 to 6 % of a step is left when the latch decides. That matches a time constant near 16 ns on the extracted core (10.5 ns on the schematic, before the 51 fF of wiring on each output). The calibration itself lands within 0.21 mV at the three corners because its last steps are small, but the settling test is missed. It stays open with the load's gain and margin at fast_hot.

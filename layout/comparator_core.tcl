@@ -1,7 +1,3 @@
-# Comparator core: preamplifier with its CAL switch, StrongARM latch and NOR set-reset latch.
-# One row of devices from the kit's generators, gates contacted below. Source and drain nets run
-# on metal 2 tracks above the row, gate nets on metal 2 tracks below it, and a net with both
-# joins on metal 3 over the row.
 drc off
 snap internal
 load comparator_core
@@ -102,7 +98,8 @@ set groups {
 }
 
 # TRACKS
-# One metal 2 track per net in each channel, counted outwards from the row. SET, CLR, PC and PR
+# Source and drain nets run on metal 2 tracks above the row, gate nets on tracks below it, one
+# track per net, counted outwards from the row. SET, CLR, PC and PR
 # lie between tracks that do not reach the latch, so that their couplings stay mirror images.
 set upper {VSS VDD CS OUTC OUTR PB IB ITRIM COL RIN CALB Q1 PC SET CLR PR Q2 RAMP TS SETB CLRB SETD CLRD DOUT DOUTB}
 set lower {PB IB CS COL RIN OUTC OUTR CAL CLK CALB SETB CLRB SETD CLRD DOUT SET CLR DOUTB}
