@@ -142,9 +142,13 @@ class Comparator:
         bits = {f"vc{bit}": (code >> bit) & 1 for bit in range(6)}
         self.session.set(vsel=1, vcr=0, vcc=0, **bits)
 
-    def decide(self, level, probe=False):
-        """DOUT of one clock with the ramp at level, True when the column is above the ramp."""
+    def decide(self, level, probe=False, hold=False):
+        """DOUT of one clock with the ramp at level, True when the column is above the ramp. With hold,
+        the level is held one clock before the deciding one."""
         self.session.set(vramp=level)
+        if hold:
+            self.session.run_to((self.clock + 0.98) * CLOCK)
+            self.clock += 1
         found = {}
         if probe:
             self.session.run_to((self.clock + 0.48) * CLOCK)
@@ -160,11 +164,15 @@ class Comparator:
         return (now["dout"] > now["doutb"], found) if probe else now["dout"] > now["doutb"]
 
     def offset(self, centre, windows):
-        """The trip point less the column, by bisection in the first window about centre that holds it."""
+        """The trip point less the column, by bisection in the first window about centre that holds it.
+
+        The preamp keeps about 5 % of a step when the latch decides one clock later, which can turn
+        the first decision at the centre and lock the search onto it, so each level is held for a
+        clock before its decision."""
         for index, (below, above, steps) in enumerate(windows):
             self.columns = []
             try:
-                trip = find_trip(self.decide, centre - below, centre + above, steps)
+                trip = find_trip(lambda level: self.decide(level, hold=True), centre - below, centre + above, steps)
             except TripError:
                 if index == len(windows) - 1:
                     raise

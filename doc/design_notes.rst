@@ -112,3 +112,8 @@ Memory of the preamp after a large step
 ---------------------------------------
 
 The offset bench now decides on a small step (0.3 mV) one clock after a large one (16 mV) of the other sign. On the extracted core both such decisions read wrong at every corner. A further trial at tt read 0.6 mV wrong and 1.0 mV right after the 16 mV step, and 0.3 mV right after a 2 mV step, so about 4 to 6 % of a step is left when the latch decides. That matches a time constant near 16 ns on the extracted core (10.5 ns on the schematic, before the 51 fF of wiring on each output). The calibration itself lands within 0.21 mV at the three corners because its last steps are small, but the settling test is missed. It stays open with the load's gain and margin at fast_hot.
+
+Residual search locked onto its centre
+--------------------------------------
+
+On the extracted core, 9 of 13 runs at tt (nominal and 12 seeds) gave a residual within 0.05 mV of zero, where a calibrated residual should spread over half an LSB either way. The first decision of each bisection is taken at the column level, one clock after the ramp moved from a level far away. With about 5 % of that step still on the preamp outputs, a trip within a few tenths of a millivolt of the column was decided wrong, and the bisection then closed onto the column itself. Each search level is now held for one clock before its decision, which adds about half to the run time.
