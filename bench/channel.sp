@@ -51,7 +51,7 @@ rdet in detcom 10g
 vvref vref_s 0 pwl(0 0 {tsupply} 0.40)
 rvref vref_s vref 1k
 cvref vref 0 2p
-vvcl vcl_s 0 pwl(0 0 {tsupply} 0.71)
+vvcl vcl_s 0 pwl(0 0 {tsupply} 0.72)
 rvcl vcl_s vcl 1k
 cvcl vcl 0 2p
 vdetcom detcom_s 0 pwl(0 0 {tsupply} 0.5)
@@ -80,7 +80,7 @@ vsh2 sh2_s 0 pwl(0 0 {tsupply} {vdd} {tframe} {vdd} {tframe+tedge} 0
 + {tframe+24*tclk} 0 {tframe+24*tclk+tedge} {vdd} {tframe+26*tclk} {vdd} {tframe+26*tclk+tedge} 0)
 rsh2 sh2_s sh2 1k
 vrsel rsel_s 0 pwl(0 0 {tsupply} {vdd} {tframe} {vdd} {tframe+tedge} 0
-+ {tframe+24*tclk} 0 {tframe+24*tclk+tedge} {vdd})
++ {tframe+22*tclk} 0 {tframe+22*tclk+tedge} {vdd})
 rrsel rsel_s rsel 1k
 
 * RAMP

@@ -38,7 +38,7 @@ vdetcom detcom 0 pwl(0 0 {tsupply} 0.45)
 * They rise with the supply too.
 vvref vref_s 0 pwl(0 0 {tsupply} 0.40)
 rvref vref_s vref 1k
-vvcl vcl_s 0 pwl(0 0 {tsupply} 0.71)
+vvcl vcl_s 0 pwl(0 0 {tsupply} 0.72)
 rvcl vcl_s vcl 1k
 
 * CLOCK AND LOGIC RESET

@@ -22,6 +22,10 @@ set groups {
         {xnu9 nfet_01v8 1 1 VSS IB ITRIM} {xnu10 nfet_01v8 1 1 ITRIM IB VSS}
         {xnu11 nfet_01v8 1 1 VSS IB ITRIM} {xnu12 nfet_01v8 1 1 ITRIM IB VSS}
         {tap VSS}
+        {xnu13 nfet_01v8 1 1 VSS IB ITRIM} {xnu14 nfet_01v8 1 1 ITRIM IB VSS}
+        {xnu15 nfet_01v8 1 1 VSS IB ITRIM} {xnu16 nfet_01v8 1 1 ITRIM IB VSS}
+        {xnu17 nfet_01v8 1 1 VSS IB ITRIM} {xnu18 nfet_01v8 1 1 ITRIM IB VSS}
+        {tap VSS}
         {xicn nfet_01v8 0.42 0.15 VSS CAL CALB}
         {xscn nfet_01v8 1 0.15 COL CAL RIN} {xsrn nfet_01v8 1 0.15 RIN CALB RAMP}
         {tap VSS}
@@ -39,6 +43,9 @@ set groups {
         {xt7 pfet_01v8 2 1 VDD PB CS} {xt8 pfet_01v8 2 1 VDD PB CS} {xt9 pfet_01v8 2 1 VDD PB CS}
         {xt10 pfet_01v8 2 1 VDD PB CS}
         {tap VDD}
+        {xt11 pfet_01v8 2 1 VDD PB CS} {xt12 pfet_01v8 2 1 VDD PB CS} {xt13 pfet_01v8 2 1 VDD PB CS}
+        {xt14 pfet_01v8 2 1 VDD PB CS} {xt15 pfet_01v8 2 1 VDD PB CS}
+        {tap VDD}
     }
     pc {
         {tap CS}
@@ -50,17 +57,17 @@ set groups {
     }
     n {
         {tap VSS}
-        {xlc1 nfet_01v8_lvt 2 1 OUTC OUTC VSS} {xxc1 nfet_01v8_lvt 2 1 OUTC OUTR VSS} {xlr1 nfet_01v8_lvt 2 1 OUTR OUTR VSS}
-        {xxr1 nfet_01v8_lvt 2 1 OUTR OUTC VSS} {xlc2 nfet_01v8_lvt 2 1 OUTC OUTC VSS} {xlr2 nfet_01v8_lvt 2 1 OUTR OUTR VSS}
+        {xlc1 nfet_01v8_lvt 3 1 OUTC OUTC VSS} {xxc1 nfet_01v8_lvt 3 1 OUTC OUTR VSS} {xlr1 nfet_01v8_lvt 3 1 OUTR OUTR VSS}
+        {xxr1 nfet_01v8_lvt 3 1 OUTR OUTC VSS} {xlc2 nfet_01v8_lvt 3 1 OUTC OUTC VSS} {xlr2 nfet_01v8_lvt 3 1 OUTR OUTR VSS}
         {tap VSS}
-        {xxc2 nfet_01v8_lvt 2 1 OUTC OUTR VSS} {xxr2 nfet_01v8_lvt 2 1 OUTR OUTC VSS} {xlc3 nfet_01v8_lvt 2 1 OUTC OUTC VSS}
-        {xxc3 nfet_01v8_lvt 2 1 OUTC OUTR VSS} {xlr3 nfet_01v8_lvt 2 1 OUTR OUTR VSS}
+        {xxc2 nfet_01v8_lvt 3 1 OUTC OUTR VSS} {xxr2 nfet_01v8_lvt 3 1 OUTR OUTC VSS} {xlc3 nfet_01v8_lvt 3 1 OUTC OUTC VSS}
+        {xxc3 nfet_01v8_lvt 3 1 OUTC OUTR VSS} {xlr3 nfet_01v8_lvt 3 1 OUTR OUTR VSS}
         {tap VSS}
-        {xlc4 nfet_01v8_lvt 2 1 OUTC OUTC VSS} {xxr3 nfet_01v8_lvt 2 1 OUTR OUTC VSS} {xlr4 nfet_01v8_lvt 2 1 OUTR OUTR VSS}
-        {xxc4 nfet_01v8_lvt 2 1 OUTC OUTR VSS} {xxr4 nfet_01v8_lvt 2 1 OUTR OUTC VSS}
+        {xlc4 nfet_01v8_lvt 3 1 OUTC OUTC VSS} {xxr3 nfet_01v8_lvt 3 1 OUTR OUTC VSS} {xlr4 nfet_01v8_lvt 3 1 OUTR OUTR VSS}
+        {xxc4 nfet_01v8_lvt 3 1 OUTC OUTR VSS} {xxr4 nfet_01v8_lvt 3 1 OUTR OUTC VSS}
         {tap VSS}
-        {xlc5 nfet_01v8_lvt 2 1 OUTC OUTC VSS} {xlr5 nfet_01v8_lvt 2 1 OUTR OUTR VSS} {xxc5 nfet_01v8_lvt 2 1 OUTC OUTR VSS}
-        {xlc6 nfet_01v8_lvt 2 1 OUTC OUTC VSS} {xxr5 nfet_01v8_lvt 2 1 OUTR OUTC VSS} {xlr6 nfet_01v8_lvt 2 1 OUTR OUTR VSS}
+        {xlc5 nfet_01v8_lvt 3 1 OUTC OUTC VSS} {xlr5 nfet_01v8_lvt 3 1 OUTR OUTR VSS} {xxc5 nfet_01v8_lvt 3 1 OUTC OUTR VSS}
+        {xlc6 nfet_01v8_lvt 3 1 OUTC OUTC VSS} {xxr5 nfet_01v8_lvt 3 1 OUTR OUTC VSS} {xlr6 nfet_01v8_lvt 3 1 OUTR OUTR VSS}
         {tap VSS}
     }
     n {
