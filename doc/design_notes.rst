@@ -117,3 +117,8 @@ Residual search locked onto its centre
 --------------------------------------
 
 On the extracted core, 9 of 13 runs at tt (nominal and 12 seeds) gave a residual within 0.05 mV of zero, where a calibrated residual should spread over half an LSB either way. The first decision of each bisection is taken at the column level, one clock after the ramp moved from a level far away. With about 5 % of that step still on the preamp outputs, a trip within a few tenths of a millivolt of the column was decided wrong, and the bisection then closed onto the column itself. Each search level is now held for one clock before its decision, which adds about half to the run time.
+
+Preamp time constant against the pair's current
+-----------------------------------------------
+
+With the 6:5 load of W 2 units and a 10.5 uA tail, the extracted core left about 5 % of a 16 mV step on the outputs when the latch decided, and the pair kept only 64 to 90 mV of margin at the fast_hot reset column over 12 seeds, where one seed's full-scale residual reached 1.54 mV. The tail became fifteen units (about 16 uA), the trim bias sink nine times IB and the load units W 3, so that the pair's and the loads' gm rise together. With VCL at 0.72 V the fast_hot reset column is 0.301 V. On the extracted core (nominal) the pair margin at the reset column is now 210, 289 and 137 mV at tt, slow_cold and fast_hot, and the settling test reads 1, 0 and 1 of 2 wrong. The gain fell to 3.71, 4.01 and 3.33 at the reset column, because the loads carry the larger trim current as well and sit nearer weak inversion than the pair. A ratio of 8:7 would bring it back to about 4 but lengthen the time constant by half on the schematic, so the gain of 4 at tt and fast_hot stays open.
