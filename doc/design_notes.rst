@@ -146,3 +146,38 @@ Rounding unit short of half an LSB in the comparator
 ----------------------------------------------------
 
 Over 12 seeds at tt the residual after calibration lies between -0.004 and +0.90 mV at the reset level and between -0.008 and +0.94 mV at full scale (offset bench, extracted trim array, first-cut preamp with the six-times-IB sink, under build/), so the search truncates more than it rounds. In the array alone the rounding unit moves the load current difference by -0.4995 of a code step at every corner (bench/trim.sp). In a scratch copy of the offset bench at tt, with the 12 um units, the static trip point with ROUND forced high less that with ROUND low is +0.20 to +0.28 mV at codes 31 and 32, with the schematic and the extracted array alike, against +0.62 mV (half an LSB) by design. The unit's current enters OUTR alone and raises that diode's current by about 5 % in the first-cut load, and the latch's kickback turns the asymmetry of the two loads into about -0.35 mV of offset, so the rounding is mostly taken back. The part in the trim array was the bit-line capacitance (see above). The rest lies in the preamp's load and the latch's kickback and is handed to the preamp's redesign, whose diodes carry about five times the current. If that leaves the rounding short, a half-size unit steered from OUTR during the search to OUTC after it keeps the sum of the load currents constant, which is a change of topology to be reviewed first.
+
+Bias settling hidden by the clock ripple
+----------------------------------------
+
+With every bench bias ramping with the supply, the first attempt took the bias as settled when each bias voltage stayed within 1 mV of its final value. The tail, trim and mirror gates ripple by 4 to 12 mV, and the common source by 38 mV, at every clock edge (latch kickback and the kit buffers' supply current), so that test never settled before the end of calibration. The offset bench now compares the one-clock mean of each voltage with its mean at the last decision (measure.trip.settled_at). With one wait clock the first decision came 0.5 clock after the bias settled at slow_cold (schematic, first-cut comparator), so cal_sar now waits four clocks. The first decision is at 0.75 us and CAL_DONE at 13.02 clocks. The offset bench prints bias_spare_clocks: 1.97 at tt, 1.71 at slow_cold and 2.17 at fast_hot with the extracted core and the trim array of six times IB (its diodes settle last, near 0.55 us).
+
+Offset bench run time
+---------------------
+
+One offset run took 106 s at tt on the first cut (schematic, 132 clocks). A 2 ns maximum step in place of 1 ns gave the same figures to 3 uV and no saving (94 s against 93 s), because the latch's edges set the steps, so the step stays 1 ns. The searches now bisect a window that holds every healthy comparator first (residual ±6 mV in 10 steps, span 12 to 72 mV from mid-code in 10 steps, pre-trim ±120 mV in 11 steps) and fall back to the wide window only when the trip lies outside it. The latch clock is held in reset through the full-scale frame and the column ends wait one clock instead of three. The same circuit then ran in 83 s with the full-scale residual 3 uV from the longer search. With the extracted core and the new loads one run takes 92 to 100 s.
+
+Preamp gain of the reviewed load
+--------------------------------
+
+The reviewed load (diode and cross-coupled units at 3:2) gives a gain near 2, not 5, because the loads sit near weak inversion (gm/Id about 21 /V) and the pair in moderate inversion (13 /V). A gain of 4 needs gm_x/gm_d near 5/6, and the output common mode at fast_hot must stay near 0.41 V for 100 mV of pair margin at the 0.29 V reset column. A load that is wide and long enough for that common mode (W 36 um per diode at L 2) gives 4.7 to 5.9 of gain with 129 mV of margin but a differential time constant near 100 ns. Short units (L 0.5) have a higher threshold, so they do not lower the common mode, and at 7:6 their gain spread over 12 seeds at slow_cold was 3.6 to 15.8. The load is now six diode and five cross units of W 2, L 1 per side. On the schematic (.op and .ac, no wiring) its gain is 4.08 at tt, 4.62 at slow_cold and 3.56 at fast_hot at the reset column, its time constant 10.5 ns, and its gain over 12 seeds stays within 3.85 to 5.33 at tt. At fast_hot it misses both the gain of 4 (3.45 extracted) and the 100 mV margin (89 mV extracted). No sizing of this load met gain, margin, settling and the seed spread together, so this stays open.
+
+Latch decided one way on the extracted core
+-------------------------------------------
+
+The first drawn core decided SET at every input within ±3 mV at all three corners (core bench, extracted), and after the latch was mirrored about its tail it decided CLR at every input. The latch's outputs were not loaded alike: SET ran beside CLK on the gate tracks (3.5 fF against 1.2 fF for CLR) and PR beside SETB. The latch devices are now a mirror image about the clocked tail, SET and CLR are joined at their own inverters, and their tracks lie between tracks that do not reach the latch. SET and CLR now carry 19.5 and 19.8 fF, and the core bench makes no wrong decision at the three corners (extracted).
+
+Memory of the preamp after a large step
+---------------------------------------
+
+The offset bench now decides on a small step (0.3 mV) one clock after a large one (16 mV) of the other sign. On the extracted core both such decisions read wrong at every corner. A further trial at tt read 0.6 mV wrong and 1.0 mV right after the 16 mV step, and 0.3 mV right after a 2 mV step, so about 4 to 6 % of a step is left when the latch decides. That matches a time constant near 16 ns on the extracted core (10.5 ns on the schematic, before the 51 fF of wiring on each output). The calibration itself lands within 0.21 mV at the three corners because its last steps are small, but the settling test is missed. It stays open with the load's gain and margin at fast_hot.
+
+Residual search locked onto its centre
+--------------------------------------
+
+On the extracted core, 9 of 13 runs at tt (nominal and 12 seeds) gave a residual within 0.05 mV of zero, where a calibrated residual should spread over half an LSB either way. The first decision of each bisection is taken at the column level, one clock after the ramp moved from a level far away. With about 5 % of that step still on the preamp outputs, a trip within a few tenths of a millivolt of the column was decided wrong, and the bisection then closed onto the column itself. Each search level is now held for one clock before its decision, which adds about half to the run time.
+
+Preamp time constant against the pair's current
+-----------------------------------------------
+
+With the 6:5 load of W 2 units and a 10.5 uA tail, the extracted core left about 5 % of a 16 mV step on the outputs when the latch decided, and the pair kept only 64 to 90 mV of margin at the fast_hot reset column over 12 seeds, where one seed's full-scale residual reached 1.54 mV. The tail became fifteen units (about 16 uA), the trim bias sink nine times IB and the load units W 3, so that the pair's and the loads' gm rise together. With VCL at 0.72 V the fast_hot reset column is 0.301 V. On the extracted core (nominal) the pair margin at the reset column is now 210, 289 and 137 mV at tt, slow_cold and fast_hot, and the settling test reads 1, 0 and 1 of 2 wrong. The gain fell to 3.71, 4.01 and 3.33 at the reset column, because the loads carry the larger trim current as well and sit nearer weak inversion than the pair. A ratio of 8:7 would bring it back to about 4 but lengthen the time constant by half on the schematic, so the gain of 4 at tt and fast_hot stays open.
