@@ -36,11 +36,12 @@ crossings: rtl layout
 # The offset bench with 40 mismatch seeds at each locked corner, outside CI, and the recorded table.
 SEED_CORNERS := tt slow_cold fast_hot
 SEEDS := 40
+JOBS ?= 2
 
 offset-seeds: rtl layout
 	@for corner in $(SEED_CORNERS); do \
 		echo "== offset, $(SEEDS) seeds at $$corner"; \
-		signoff sim signoff/teapix.toml offset --samples $(SEEDS) --corner $$corner --out build/signoff/seeds-$$corner -j 2; \
+		signoff sim signoff/teapix.toml offset --samples $(SEEDS) --corner $$corner --out build/signoff/seeds-$$corner -j $(JOBS); \
 	done
 	$(PYTHON) measure/seeds.py --seeds $(SEEDS) --output doc/offset_seeds.rst \
 		$(foreach corner,$(SEED_CORNERS),$(corner)=build/signoff/seeds-$(corner))

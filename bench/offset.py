@@ -276,6 +276,14 @@ def frame(session, comparator):
     session.set(vsh2c=1)
     comparator.wait_until(start + 26)
     session.set(vsh2c=0)
+
+    # The next frame's reset starts at clock 28, as in the channel bench. An integrator left running
+    # moves X and OUT, which the drawn pixel couples into the held level, so the column would drift
+    # through the full-scale searches.
+    comparator.wait_until(start + 28)
+    session.set(vfbc=0)
+    session.run_to((start + 28) * CLOCK + 5e-9)
+    session.set(vrstc=1, vsh1c=1)
     comparator.wait_until(start + 31)
     session.set(vclkon=1)
     return session.values(column="v(col)")["column"]
