@@ -30,7 +30,7 @@ CROSSING_CORNERS := ss_cold_1v9,ff_hot_1v7,ss_cold_1v7_low_rc,ff_hot_1v9_high_rc
 CROSSING_BENCHES := ctia buffer inl vref noise offset channel
 
 crossings: rtl layout
-	signoff sim crossings/teapix_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0
+	signoff sim crossings/teapix_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS)
 
 # OFFSET SEEDS
 # The offset bench with 40 mismatch seeds at each locked corner, outside CI, and the recorded table.

@@ -181,3 +181,15 @@ Preamp time constant against the pair's current
 -----------------------------------------------
 
 With the 6:5 load of W 2 units and a 10.5 uA tail, the extracted core left about 5 % of a 16 mV step on the outputs when the latch decided, and the pair kept only 64 to 90 mV of margin at the fast_hot reset column over 12 seeds, where one seed's full-scale residual reached 1.54 mV. The tail became fifteen units (about 16 uA), the trim bias sink nine times IB and the load units W 3, so that the pair's and the loads' gm rise together. With VCL at 0.72 V the fast_hot reset column is 0.301 V. On the extracted core (nominal) the pair margin at the reset column is now 210, 289 and 137 mV at tt, slow_cold and fast_hot, and the settling test reads 1, 0 and 1 of 2 wrong. The gain fell to 3.71, 4.01 and 3.33 at the reset column, because the loads carry the larger trim current as well and sit nearer weak inversion than the pair. A ratio of 8:7 would bring it back to about 4 but lengthen the time constant by half on the schematic, so the gain of 4 at tt and fast_hot stays open.
+
+Held level moved by the integrator on the drawn pixel
+-----------------------------------------------------
+
+With the drawn pixel, comparator core and trim array merged, the offset bench read a full-scale residual of -2.53 mV at tt and a full-scale preamp gain of 1.2 to 2.4, against 0.51 mV and 3.3 to 3.7 at the reset level. The column rose by 8 mV through the full-scale searches. The offset bench's frame left FB closed and RST low after SH2 opened, so the CTIA kept integrating and OUT, X and Y kept rising. The drawn pixel couples HOLD to Y by 2.7 fF, to X by 1.6 fF and to OUT by 0.8 fF (extracted pixel, ``signoff extract signoff/pixel.toml pixel``), against about 130 fF on HOLD, which moved the held level by about 6 mV/us at full-scale light. The offset bench now starts the next frame's reset at clock 28, as the channel bench does, and the full-scale residual is 0.49, 0.43 and 0.76 mV at tt, slow_cold and fast_hot with a full-scale gain of 3.3 to 3.7 (offset bench, extracted).
+
+The coupling itself is still in the layout. In the channel bench the next frame's reset moves the held column of a 3.0 nA frame by -5.4 mV at tt, -3.5 mV at slow_cold and -7.9 mV at fast_hot, after which it stays within 0.1 mV through the ramp (channel bench, extracted). The shift is proportional to the signal, so it is a gain error of about 4 % and leaves INL unchanged, but an integration that overlaps readout moves the held level while it is read. A ground shield between HOLD and the X, Y and OUT tracks is the fix for the next layout revision.
+
+OUT's preset lost to the reset line's coupling on the drawn pixel
+-----------------------------------------------------------------
+
+On the schematic pixel OUT starts integrating 15 to 35 mV above VREF, as the preset intends (out_low 0.415 to 0.434 V in the inl bench at the three corners and the four crossings). On the drawn pixel it starts at 0.54 to 0.59 V (inl bench in the CI run, extracted). The extracted pixel couples IN to RST by 0.96 fF, so the fall of RST puts about 1.7 fC on IN, which the loop moves to OUT as about 115 mV over the 15 fF of integrating capacitance, on top of the AZ switch's own injection. The CDS removes the step, and OUT still keeps at least 292 mV to its window at the three corners (inl bench, extracted), so no row is missed, but the headroom that the preset buys is mostly spent. This is not fixed in this revision. The next layout revision routes RST away from IN and shields IN, together with the HOLD shield above.

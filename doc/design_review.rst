@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification and the locked rows before design work, by reading only. Each finding below gave a change to the plan, and each change has a bench figure that shows it. A second review of the plan added case S1. Status is what the benches of this revision show, and names the run.
+The plan was reviewed against the specification and the locked rows before design work, by reading only. Each finding below gave a change to the plan, and each change has a bench figure that shows it. A second review of the plan added case S1. Status is what the benches of this revision show, and names the run. The review of the first cut (F1 to F6) and the review of the changes made for it (A1 and A2) follow.
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +42,7 @@ The plan was reviewed against the specification and the locked rows before desig
      - With the diode loads in weak inversion the preamp gain is about 1.3, so the latch offset and noise reach the input four times larger.
      - NMOS bleed sinks carry most of each branch current, leaving the diodes near 1.5 uA.
      - offset bench: preamp gain
-     - open: gain 4.03 at tt and 6.98 at slow_cold, but 2.55 at fast_hot, where the reset column leaves the pair 42 mV of margin (offset bench, schematic)
+     - superseded by F1: the bleeds starved the diodes under mismatch and were removed. The diode plus cross-coupled load gives 3.28 at tt, 3.64 at slow_cold and 2.96 at fast_hot (offset bench, extracted comparator core), below 4, on the pending list as preamp_gain
    * - R6
      - blocks a row
      - While integrating, IN has no DC path but the 10 GOhm shunt, so an operating point leaves M1 off and a loop probe or .noise measures a dead stage.
@@ -54,7 +54,7 @@ The plan was reviewed against the specification and the locked rows before desig
      - With low capacitance Cint is 9.9 fF and OUT integrates for 2.2 us, so OUT and X pass their windows at 1.7 V.
      - VREF 0.40 V, SH1 one clock after FB, AZ at minimum length, OUT-to-X gain near 0.5.
      - inl bench: node margins
-     - fixed at the locked corners: every node margin positive, the least 29 mV at the column at slow_cold (inl bench, schematic). The crossings are on the pending list
+     - fixed: every node keeps its window at the three corners and the four crossings, the least margin 54.6 mV at the column at slow_cold (inl bench, extracted pixel, see F4)
    * - R8
      - degrades margin
      - The noise budget left out the input device flicker noise, the follower flicker noise, the detector shunt and leakage.
@@ -85,3 +85,100 @@ The plan was reviewed against the specification and the locked rows before desig
      - The rounding unit is one full-size unit on the load that code increments take current from, so that it moves the decision by half an LSB towards DOUT high and the residual is centred on zero.
      - offset and offset_mismatch rows, and the project's own row offset_rounding, the same 12-seed run at fast_hot where the LSB is largest
      - fixed in the trim: one full-size unit on the ramp-side load during the search, residual at most 1.03 mV over 12 seeds at tt. The fast_hot row misses (13.0 mV) for another cause, the pair's saturation margin at the fast_hot reset level, and is on the pending list
+
+Review of the first cut
+-----------------------
+
+The first transistor cut was reviewed after it landed, against the specification, with longer mismatch runs and the crossings run outside CI. Each finding was fixed at its cause, and the fix is covered by a printed figure or a row of the project's own configuration. The figures below are from the extracted pixel, comparator core and trim array unless a line says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 30 25 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - F1
+     - blocks rows
+     - Each preamp diode kept only the difference of tail plus trim less the bleeds (about 0.8 uA of 6.6 uA a side at tt), so mirror mismatch moved the gain from 2.8 to 18.1 over 36 seeds at tt, and 10 of 12 seeds at fast_hot missed 1.5 mV with the pair 7 to 60 mV from leaving saturation.
+     - Change A1 (reviewed, then resized): each side is six diode units and five cross-coupled units of nfet_01v8_lvt W 3 L 1, with no bleeds, so each diode carries 55 % of its branch at every corner. Tail 15 units (about 16 uA), trim bias sink nine times IB.
+     - offset bench figures gain_reset, gain_fs, margin_reset_mv, margin_fs_mv and settling_wrong; rows offset_rounding (12 seeds at fast_hot) and offset_mismatch_cold (12 seeds at slow_cold); rows preamp_gain and preamp_settling
+     - partly fixed. In the CI run of this revision (offset bench, extracted): residual 0.51, 0.43 and 0.77 mV at tt, slow_cold and fast_hot, and at most 0.66, 0.75 and 1.21 mV over 12 seeds at each; pair margin at least 107 mV at the reset level and 358 mV at full scale over every corner and seed; gain within 0.92 to 1.11 of nominal on every seed. Gain 3.28, 3.64 and 2.96 against 4, and the settling test reads both decisions wrong on every run: both on the pending list
+   * - F2
+     - blocks a row on yield
+     - Trim units of 0.42 um x 1 um spread near 15 %, so the 31 to 32 step had a random part near 1.2 LSB, and 3 of 60 further seeds at tt missed 1.5 mV beside a major carry. The full-scale residual was never negative.
+     - Units of pfet_01v8 0.42 um x 16 um (1.9 % spread, 0.15 LSB rms at the 31 to 32 step). In the layout each bit line has an idle twin on its E node, so the loads see the same wiring at every code. The one-sided residual was traced to the rounding unit acting at about 0.2 LSB with the first-cut load.
+     - row trim_dnl of the trim array's configuration (12 seeds); ``make offset-seeds`` (40 seeds at each locked corner, recorded in doc/offset_seeds.rst)
+     - fixed in the array: worst step 0.29 LSB from the mean over 12 seeds (``signoff run signoff/trim_dac.toml``). The 40-seed record is in doc/offset_seeds.rst
+   * - F3
+     - degrades margin
+     - Every bench fed the biases at full VDD from t = 0, so the comparator's bias was ready before the supply.
+     - The offset and channel benches ramp every bias and reference with the supply. cal_sar waits four clocks after reset release, so the first decision is at 0.75 us.
+     - offset bench figure bias_spare_clocks; row cal_clocks
+     - fixed: 1.29, 1.05 and 1.50 clocks between the last bias settling and the first decision at tt, slow_cold and fast_hot, CAL_DONE at 13.02 clocks (offset bench in the CI run, extracted)
+   * - F4
+     - degrades margin
+     - C2 lost 30 to 40 mV when RSEL closed, the column kept 29 mV to its window at slow_cold and 2.3 mV at ff, 85 C, 1.7 V.
+     - RSEL closes at clock 22, two clocks before SH2, so the buffer restores C2 after the follower takes its charge. Catt 106 fF and VCL 0.72 V fit the drawn pixel's range in the window.
+     - inl bench margins; doc/crossings.rst
+     - fixed: least column margin 54.6 mV over the three corners and the four crossings (``signoff sim crossings/teapix_crossings.toml inl``, extracted pixel). On the schematic pixel alone the top margin at ff, 85 C, 1.7 V would be -18 mV, so the window holds with the drawn pixel's integrating capacitance
+   * - F5
+     - degrades margin
+     - The noise estimate was 0.92 mV at fast_hot, 85 C, and 73 % of the CTIA term came from the unfiltered bias chain of the current source.
+     - Change A2 (reviewed): xm4's gate is sampled from BP by an nfet switch on RST, so the chain's noise is frozen with the sample and removed by the CDS. The held node is drawn away from every moving net.
+     - noise bench, with read_e printed beside read_mv
+     - fixed: 0.455, 0.419 and 0.494 mV, 115, 125 and 107 e- at tt, slow_cold and fast_hot at 85 C (noise bench in the CI run, extracted pixel, estimate); the 0.6 mV stretch row is met
+   * - F6
+     - rule
+     - Only the inl bench had run at the crossings.
+     - crossings/teapix_crossings.toml adds the four crossings outside signoff/, and ``make crossings`` runs every block's shortest bench there.
+     - doc/crossings.rst
+     - the record and its status are in doc/crossings.rst
+
+Review of the changes for F1 and F5
+-----------------------------------
+
+The changes A1 (preamp load) and A2 (sampled CTIA bias) were reviewed before they were built, by reading the specification and the amended plan and working cases at the worst corners with small decks of the kit's devices. The reviewed sizes of A1 were changed because of A1-1 and A1-2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, status
+   * - A1-1
+     - degrades margin
+     - The 3:2 load of the amendment gives a gain of 2.0 to 2.4, not near 5, because the loads also carry the trim current and sit nearer weak inversion than the pair.
+     - The ratio became 6:5 (diode share 55 %), and the tail and trim bias were raised together.
+     - row preamp_gain: open, 2.96 to 3.64 against 4 (offset bench, extracted core)
+   * - A1-2
+     - degrades margin
+     - Wide long loads give a 12 to 13.5 ns time constant, so a trim step has not settled when the latch decides 50 ns later.
+     - Short load units of W 3 L 1, and a tail of 16 uA with the loads widened alike.
+     - row preamp_settling: open, the settling test reads both decisions wrong (offset bench, extracted core)
+   * - A1-3
+     - minor
+     - The output common mode at fast_hot is 0.41 V, not 0.3 V, so the pair keeps about 110 mV at a 0.28 V reset column and leaves saturation near a 0.17 V column.
+     - Figures corrected. The fast_hot reset column is 0.29 V with VCL at 0.72 V.
+     - offset bench margin_reset_mv: 128 mV at fast_hot, and at least 107 mV over 12 seeds there (CI run, extracted): met
+   * - A2-1
+     - blocks a row as written
+     - With RST low the held gate has no DC path, so an operating point turns xm4 fully on and the ctia bench's loop probe would measure a dead stage.
+     - The ctia and noise benches hold the held gate with a DC-only path from BP, by its flattened name on the schematic and on the extracted pixel. Every transient starts in RST.
+     - ctia bench: 87.4 to 88.3 degrees at the three corners (schematic); noise bench on the extracted pixel: fixed
+   * - A2-2
+     - minor
+     - The switch's injection raises xm4's current by 5 to 6 % when RST falls, which lifts OUT's starting level.
+     - Carried in OUT's margin. No dummy switch was needed.
+     - inl bench: OUT starts 13 to 19 mV higher and keeps at least 167 mV to its window (extracted pixel): fixed
+   * - A2-3
+     - minor
+     - With its gate held, xm4's output conductance rises about eight times through its gate-drain capacitance.
+     - Checked at the top of OUT's range.
+     - inl and vref rows met at every corner and crossing (INL at most 0.54 %, shift at most 0.28 mV, extracted pixel): fixed

@@ -15,32 +15,41 @@ teapix is one readout channel of a short-wave infrared focal plane on SKY130 (sk
 
 ## Results
 
-Every figure below is the worst over the locked corners (tt, slow_cold, fast_hot) in the `signoff run` that `make test` makes (CI of this revision), and every one is simulated on the schematic, with junction areas and estimated wire loads. Nothing is drawn or extracted yet, and the real-number model does not exist yet. The noise figure is an estimate from .noise plus the sampled kT/C terms, not a transient measurement.
+The pixel, the comparator core (preamp with its CAL switch, and the latch) and the trim array are drawn in Magic, and every bench that uses them simulates their extracted netlists (capacitance only). The column source and the logic interface cells stay schematic, with estimated wire loads. Every figure below is the worst over the locked corners (tt, slow_cold, fast_hot) in the `signoff run` that `make test` made on a clean clone of this revision (CI, 23 min 39 s on 8 cores). signoff's own table calls these rows met on the schematic, because the column source and the logic interface cells in the same benches are still schematic. The noise figure is an estimate from .noise plus the sampled kT/C terms, not a transient measurement. The real-number model does not exist yet.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
-| CDS INL, 0 to 4.5 nA, 2 us onto 12 fF | at most 1 % FS | 0.27 % | slow_cold | met (schematic) |
-| CDS move for a VREF shift of ±20 mV | at most 1 mV | 0.46 mV | fast_hot | met (schematic) |
-| dark read noise at 85 C | at most 1.0 mV rms | 0.92 mV | fast_hot | met (schematic estimate) |
-| stretch: dark read noise | at most 0.6 mV rms | 0.92 mV | fast_hot | missed (stretch) |
-| CTIA phase margin while integrating | at least 55 deg | 87.3 deg | slow_cold | met (schematic) |
-| CDS buffer phase margin | at least 55 deg | 79.7 deg | fast_hot | met (schematic) |
-| offset after calibration, reset and full-scale levels | at most 1.5 mV | 0.85 mV | fast_hot | met (schematic) |
-| the same, 12 mismatch seeds at tt | at most 1.5 mV | 1.03 mV | tt, seed 10 | met (schematic) |
-| the same, 12 mismatch seeds at fast_hot (the project's own row) | at most 1.5 mV | 13.0 mV | fast_hot, seed 11 | missed, on the pending list |
-| stretch: pre-trim offset sigma, 12 seeds at tt | at most 5 mV | 4.71 mV | tt | met (stretch) |
-| trim span from mid-code | at least 25 mV | 30.0 mV | slow_cold | met (schematic) |
-| calibration time from power-up | at most 16 clocks | 10.02 clocks | every corner | met (transistors with cal_sar) |
-| whole channel works, tt and every corner | 1 | 1 | every corner | met (transistors with cal_sar) |
-| power per channel at tt after calibration | at most 110 uW | 59.3 uW | tt | met (schematic; the logic's own power is not simulated in d_cosim) |
+| CDS INL, 0 to 4.5 nA, 2 us onto 12 fF | at most 1 % FS | 0.27 % | tt | met (extracted pixel) |
+| CDS move for a VREF shift of ±20 mV | at most 1 mV | 0.28 mV | slow_cold | met (extracted pixel) |
+| dark read noise at 85 C | at most 1.0 mV rms | 0.49 mV | fast_hot | met (extracted pixel, estimate; 107 to 125 e- input-referred) |
+| stretch: dark read noise | at most 0.6 mV rms | 0.49 mV | fast_hot | met (stretch) |
+| CTIA phase margin while integrating | at least 55 deg | 87.4 deg | slow_cold | met (schematic CTIA) |
+| CDS buffer phase margin | at least 55 deg | 79.7 deg | fast_hot | met (schematic buffer) |
+| offset after calibration, reset and full-scale levels | at most 1.5 mV | 0.77 mV | fast_hot | met (extracted) |
+| the same, 12 mismatch seeds at tt | at most 1.5 mV | 0.66 mV | tt, seed 8 | met (extracted) |
+| the same, 12 seeds at fast_hot (the project's own row) | at most 1.5 mV | 1.21 mV | fast_hot, seed 1 | met (extracted) |
+| the same, 12 seeds at slow_cold (the project's own row) | at most 1.5 mV | 0.75 mV | slow_cold, seed 2 | met (extracted) |
+| stretch: pre-trim offset sigma, 12 seeds at tt | at most 5 mV | 6.06 mV | tt | missed (stretch) |
+| trim span from mid-code | at least 25 mV | 41.1 mV | tt | met (extracted) |
+| calibration time from power-up | at most 16 clocks | 13.02 clocks | every corner | met (extracted, with cal_sar) |
+| whole channel works, tt and every corner | 1 | 1 | every corner | met (extracted, with cal_sar) |
+| power per channel at tt after calibration | at most 110 uW | 87.4 uW | tt | met (extracted; the logic's own power is not simulated in d_cosim) |
+| preamp gain at the reset level (the project's own row) | at least 4 | 2.96 | fast_hot | missed, on the pending list |
+| preamp settling before a decision (the project's own row) | 0 wrong | 2 wrong of 2 | every corner | missed, on the pending list |
 | model against transistors | at most 4 mV | none | | not built yet, on the pending list |
 | logic bench, reset test, routing and slack | 0 failures, 0 unknowns, 0 violations, slack at least 0 | none | | not built yet, on the pending list |
 
-The open items, with their reasons, are in signoff/pending, which CI prints. The design failures met on the way are in the design notes, and the review of the plan in the design review, both under doc/.
+The drawn blocks pass DRC (KLayout and Magic) and LVS in their own configurations, each with one row on the block alone. Their areas are reported, not gated: the pixel 1465.5 um2 (about 53 um x 27.6 um, against the 15 um x 15 um aim), the comparator core 9174 um2 and the trim array 4437.5 um2. The 40-seed runs of the offset bench are recorded in doc/offset_seeds.rst, and the crossings in doc/crossings.rst.
+
+The open items, with their reasons, are in signoff/pending, which CI prints. The design failures met on the way are in the design notes, and the reviews in the design review, both under doc/.
 
 ![The channel at tt: power-up calibration, one 3.0 nA frame and the ramp](doc/channel_tt.png)
 
-The plot comes from `make channel-plot` (the channel bench at tt, schematic).
+The plot comes from `make channel-plot` (the channel bench at tt, extracted blocks).
+
+| pixel | comparator core | trim array |
+|---|---|---|
+| ![pixel](doc/pixel_layout.png) | ![comparator core](doc/comparator_layout.png) | ![trim array](doc/trim_layout.png) |
 
 ## Running it
 
@@ -48,7 +57,10 @@ On a fresh machine with the tools below, from the project's root:
 
 ```
 make channel-plot   # the channel at typical, with cal_sar in the loop; writes doc/channel_tt.png
+make layout         # the drawn blocks, as GDS under build/layout/
 make test           # the measurement tests, then signoff run on every configuration in signoff/
+make crossings      # every block's shortest bench at the four crossings, outside CI
+make offset-seeds   # 40 mismatch seeds of the offset bench at each locked corner, outside CI
 ```
 
 `make test` runs the Python tests and `signoff run` on each configuration in signoff/, then prints signoff/pending, the list of rows and parts that are not met or not built yet. The last line of each `signoff run` is its verdict, and only SIGNOFF PASS is signed off. This revision ends SIGNOFF OPEN, because the rows on the pending list are still open. `bash .ci/run` installs the Python packages and runs the same in CI.
@@ -60,6 +72,7 @@ make test           # the measurement tests, then signoff run on every configura
 | signoff | the project's sign-off. It runs every bench at the locked corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. |
 | ngspice 45 with XSPICE d_cosim | every bench |
 | Icarus Verilog (with libvvp) | cal_sar, run inside ngspice through d_cosim |
+| Magic, Netgen, KLayout | the layouts, their DRC, LVS and extraction (through signoff) |
 | sky130A under PDK_ROOT | device models and sky130_fd_sc_hd cells |
 | Python 3 with numpy, pytest, matplotlib | the measurements, their tests, the plot |
 
@@ -67,10 +80,12 @@ make test           # the measurement tests, then signoff run on every configura
 
 | folder | holds |
 |---|---|
-| circuit/ | one block a file: ctia, buffer, pixel, column, preamp, trim_dac, latch, comparator, sar_io, channel |
+| circuit/ | one block a file: ctia, buffer, pixel, column, preamp, latch, comparator_core, trim_dac, comparator, sar_io, channel |
+| layout/ | one Magic Tcl script a drawn block: pixel, comparator_core, trim_dac |
+| crossings/ | the configuration of the four crossings, run outside CI |
 | bench/ | one ngspice deck per bench, and the scripts of the command benches |
 | rtl/ | cal_sar |
 | measure/ | the Python measurements (INL fit, noise sum, trip-point search, channel check) |
-| signoff/ | the locked copy of the limits, the configuration and the pending list |
+| signoff/ | the locked copy of the limits, the configurations (the channel, and one for each drawn block) and the pending list |
 | tests/ | tests of the measurements |
 | doc/ | design review, design notes and plots |
