@@ -136,7 +136,7 @@ The first transistor cut was reviewed after it landed, against the specification
      - Only the inl bench had run at the crossings.
      - crossings/teapix_crossings.toml adds the four crossings outside signoff/, and ``make crossings`` runs every block's shortest bench there.
      - doc/crossings.rst
-     - the record and its status are in doc/crossings.rst
+     - done: every block's shortest bench ran once at the four crossings on the drawn blocks and every row holds there (least column margin 56.0 mV, INL at most 0.54 %, noise at most 0.49 mV and 126 e-, offset at most 0.77 mV, channel ok = 1). The project's rows preamp_gain and preamp_settling miss there as at the locked corners. Recorded in doc/crossings.rst (``make crossings``)
 
 Review of the changes for F1 and F5
 -----------------------------------

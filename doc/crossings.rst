@@ -1,0 +1,136 @@
+Crossings
+=========
+
+Each block's shortest bench was run once at the four crossings that the specification's ranges allow, outside CI, with the configuration crossings/teapix_crossings.toml (which adds these corners to signoff/teapix.toml). The supply crossings keep the passives of the locked corner of the same process, and the passive crossings swap them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - VDD
+     - Temperature
+     - R and C
+   * - ss_cold_1v9
+     - ss
+     - 1.9 V
+     - -40 C
+     - high
+   * - ff_hot_1v7
+     - ff
+     - 1.7 V
+     - 85 C
+     - low
+   * - ss_cold_1v7_low_rc
+     - ss
+     - 1.7 V
+     - -40 C
+     - low
+   * - ff_hot_1v9_high_rc
+     - ff
+     - 1.9 V
+     - 85 C
+     - high
+
+The run was ``make crossings JOBS=3`` on the circuits and benches of the revision that CI ran green (ae9c329), 2026-12-22, with the pixel, the comparator core and the trim array extracted (capacitance only) and the CTIA and buffer benches on their schematics. The noise bench runs at 85 C at every corner, as its row does. The figures were read from each run's log.
+
+Results
+-------
+
+Every bench ran and every row holds at every crossing. The two misses are the project's own rows preamp_gain and preamp_settling, which miss at the locked corners too and are on the pending list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - ss_cold_1v9
+     - ff_hot_1v7
+     - ss_cold_1v7_low_rc
+     - ff_hot_1v9_high_rc
+   * - CTIA phase margin, deg (at least 55)
+     - 87.6
+     - 88.3
+     - 87.9
+     - 87.9
+   * - buffer phase margin, deg (at least 55)
+     - 81.9
+     - 80.1
+     - 80.8
+     - 81.6
+   * - INL, % FS (at most 1)
+     - 0.35
+     - 0.24
+     - 0.54
+     - 0.13
+   * - column margin to its window, mV (at least 50)
+     - 59.7
+     - 91.0
+     - 56.0
+     - 187.5
+   * - least margin of OUT, X and Y, mV
+     - 61.0 (Y)
+     - 58.4 (Y)
+     - 68.1 (Y)
+     - 59.0 (Y)
+   * - CDS move for ±20 mV of VREF, mV (at most 1)
+     - 0.06
+     - 0.28
+     - 0.27
+     - 0.19
+   * - read noise at 85 C, mV rms (at most 1.0)
+     - 0.42
+     - 0.49
+     - 0.49
+     - 0.43
+   * - read noise at 85 C, e- (at most 128, F5)
+     - 125.6
+     - 106.6
+     - 109.4
+     - 122.5
+   * - offset after calibration, mV (at most 1.5)
+     - 0.48
+     - 0.61
+     - 0.43
+     - 0.77
+   * - calibration, clocks (at most 16)
+     - 13.02
+     - 13.02
+     - 13.02
+     - 13.02
+   * - bias settled before the first decision, clocks (at least 1)
+     - 1.18
+     - 1.40
+     - 1.05
+     - 1.50
+   * - trim span, mV (at least 25)
+     - 41.3
+     - 45.8
+     - 41.2
+     - 46.2
+   * - pair margin at the reset level, mV (at least 100)
+     - 285
+     - 121
+     - 279
+     - 128
+   * - preamp gain at the reset level (at least 4, pending)
+     - 3.69
+     - 2.92
+     - 3.64
+     - 2.96
+   * - settling test, decisions wrong of 2 (0, pending)
+     - 2
+     - 2
+     - 2
+     - 2
+   * - channel ok (1)
+     - 1
+     - 1
+     - 1
+     - 1
+   * - channel power, uW
+     - 92.9
+     - 83.6
+     - 78.6
+     - 98.3
+
+``make crossings`` exits with an error because signoff reports the two pending rows as missed. Channel power is printed at every crossing, but its row applies at tt alone.

@@ -41,6 +41,8 @@ The pixel, the comparator core (preamp with its CAL switch, and the latch) and t
 
 The drawn blocks pass DRC (KLayout and Magic) and LVS in their own configurations, each with one row on the block alone. Their areas are reported, not gated: the pixel 1465.5 um2 (about 53 um x 27.6 um, against the 15 um x 15 um aim), the comparator core 9174 um2 and the trim array 4437.5 um2. The 40-seed runs of the offset bench are recorded in doc/offset_seeds.rst, and the crossings in doc/crossings.rst.
 
+The drawn pixel has two couplings that its next layout revision must remove, although no row is missed because of them. RST couples to IN by 0.96 fF, which lifts OUT's starting level by about 150 mV (0.54 to 0.59 V against about 0.42 V on the schematic). HOLD couples to X, Y and OUT by about 5 fF, which moves the held column of a 3.0 nA frame by 3.5 to 7.9 mV when the next frame's reset starts. Both are described in the design notes.
+
 The open items, with their reasons, are in signoff/pending, which CI prints. The design failures met on the way are in the design notes, and the reviews in the design review, both under doc/.
 
 ![The channel at tt: power-up calibration, one 3.0 nA frame and the ramp](doc/channel_tt.png)
