@@ -135,12 +135,12 @@ The first-cut trim units (pfet_01v8, 0.42 um x 1 um at about 40 nA) spread by ab
 Trim bias slow at power-up with the larger units
 ------------------------------------------------
 
-The 64 larger units put 2.7 pF (12 um units) to 3.7 pF (16 um units) of gate on ITRIM, which the preamp sank with twice IB. With IB rising with the supply and the 12 um units, ITRIM came within 1 % of its final current only 1.0 to 1.1 us after power-up (bench/trim.sp, schematic, tt, slow_cold and fast_hot), long after the first decision at 0.45 us. The sink is now six times IB (twelve NMOS units in the preamp, about 7 uW more at tt), and the diodes are 40 units of 0.42 um x 4 um. Each carries four units' current with a sixteenth of their gate area per unit of current. Diodes of the units' own size track best but would double the load on ITRIM, and diodes of 1 um length moved the unit current by 25 % between the corners. The unit current is 39.2 nA at tt, 50.7 nA at slow_cold and 37.8 nA at fast_hot (extracted, first cut 40.8, 38.5 and 42.6 nA). With the 12 um units and 51 diodes the LSB was 1.25 mV at tt and 1.38 mV at slow_cold, close to the top of the 0.95 to 1.4 mV band, and the diode count was chosen to bring it down. In a scratch copy of the offset deck (comparator slice, supply ramp 0.3 us, IB_CMP rising with VDD, biases sampled before each falling clock edge, schematic), ITRIM stays within 1 mV of its final value, about 1 % of the unit current, from 0.55 us on at tt, slow_cold and fast_hot with the 12 um units (1.05 to 1.15 us with twice IB). With the 16 um units it settles by 0.65 us at tt and fast_hot and 0.75 us at slow_cold, so the first decision must wait until 0.85 us (five wait clocks in cal_sar) or the sink must grow: with eight times IB and 53 diodes it settles by 0.55 us at tt and fast_hot and 0.65 us at slow_cold.
+The 64 larger units put 2.7 pF (12 um units) to 3.7 pF (16 um units) of gate on ITRIM, which the preamp sank with twice IB. With IB rising with the supply and the 12 um units, ITRIM came within 1 % of its final current only 1.0 to 1.1 us after power-up (bench/trim.sp, schematic, tt, slow_cold and fast_hot), long after the first decision at 0.45 us. The sink is now six times IB (twelve NMOS units in the preamp, about 7 uW more at tt), and the diodes are 40 units of 0.42 um x 4 um. Each carries four units' current with a sixteenth of their gate area per unit of current. Diodes of the units' own size track best but would double the load on ITRIM, and diodes of 1 um length moved the unit current by 25 % between the corners. The unit current is 39.2 nA at tt, 50.7 nA at slow_cold and 37.8 nA at fast_hot (extracted, first cut 40.8, 38.5 and 42.6 nA). With the 12 um units and 51 diodes the LSB was 1.25 mV at tt and 1.38 mV at slow_cold, close to the top of the 0.95 to 1.4 mV band, and the diode count was chosen to bring it down. In a scratch copy of the offset deck (comparator slice, supply ramp 0.3 us, IB_CMP rising with VDD, biases sampled before each falling clock edge, schematic), ITRIM stays within 1 mV of its final value, about 1 % of the unit current, from 0.55 us on at tt, slow_cold and fast_hot with the 12 um units (1.05 to 1.15 us with twice IB). With the 16 um units it settles by 0.65 us at tt and fast_hot and 0.75 us at slow_cold, so the first decision must wait until 0.85 us (five wait clocks in cal_sar) or the sink must grow: with eight times IB and 53 diodes it settles by 0.55 us at tt and fast_hot and 0.65 us at slow_cold. After the merge the sink is nine times IB, raised with the preamp's tail, and cal_sar waits four clocks. The last bias then settles 1.05 to 1.50 clocks before the first decision at the three corners (offset bench in the CI run, extracted).
 
 Bit-line capacitance moved between the loads at each carry
 ----------------------------------------------------------
 
-The first drawing of the trim array gave each bit one metal2 line of about 80 um through the array. At code 32 OUTC carried the line of bit 5 and OUTR the five lines of bits 4 to 0 and the rounding line, and at code 31 the other way round. The latch's kickback turns such a capacitance difference into offset, so the extracted 31 to 32 step was about 4 LSB. The offset bench at tt (extracted array, first-cut preamp with the six-times-IB sink, under build/) found code 31 with a residual of 2.25 mV, against 0.60 mV with the schematic array, and a pre-trim offset of -2.54 mV. With the bit lines' wiring capacitance taken out of the extracted netlist the residual was 0.008 mV. Each bit line now has an idle twin on its E node beside it, so that one line of each bit hangs on each load at every code. The units sit next to the switches with the diodes above them, and the rounding unit sits at the bottom edge, so that its line, which hangs on OUTR only during the search, is short. The same run gave a pre-trim offset of 0.004 mV, a symmetric span (39.2 and 39.3 mV) and a residual of 0.55 mV at code 31. With the final array (16 um units, 40 diodes) it gives a pre-trim offset of 0.005 mV, spans of 37.4 and 37.4 mV and a residual of 0.62 mV, and 12 seeds at tt give at most 0.94 mV (doc/offset_seeds.rst).
+The first drawing of the trim array gave each bit one metal2 line of about 80 um through the array. At code 32 OUTC carried the line of bit 5 and OUTR the five lines of bits 4 to 0 and the rounding line, and at code 31 the other way round. The latch's kickback turns such a capacitance difference into offset, so the extracted 31 to 32 step was about 4 LSB. The offset bench at tt (extracted array, first-cut preamp with the six-times-IB sink, under build/) found code 31 with a residual of 2.25 mV, against 0.60 mV with the schematic array, and a pre-trim offset of -2.54 mV. With the bit lines' wiring capacitance taken out of the extracted netlist the residual was 0.008 mV. Each bit line now has an idle twin on its E node beside it, so that one line of each bit hangs on each load at every code. The units sit next to the switches with the diodes above them, and the rounding unit sits at the bottom edge, so that its line, which hangs on OUTR only during the search, is short. The same run gave a pre-trim offset of 0.004 mV, a symmetric span (39.2 and 39.3 mV) and a residual of 0.55 mV at code 31. With the final array (16 um units, 40 diodes) it gives a pre-trim offset of 0.005 mV, spans of 37.4 and 37.4 mV and a residual of 0.62 mV, and 12 seeds at tt gave at most 0.94 mV with that preamp.
 
 Rounding unit short of half an LSB in the comparator
 ----------------------------------------------------

@@ -15,7 +15,7 @@ teapix is one readout channel of a short-wave infrared focal plane on SKY130 (sk
 
 ## Results
 
-The pixel, the comparator core (preamp with its CAL switch, and the latch) and the trim array are drawn in Magic, and every bench that uses them simulates their extracted netlists (capacitance only). The column source and the logic interface cells stay schematic, with estimated wire loads. Every figure below is the worst over the locked corners (tt, slow_cold, fast_hot) in the `signoff run` that `make test` made on a clean clone of this revision (CI, 23 min 39 s on 8 cores). signoff's own table calls these rows met on the schematic, because the column source and the logic interface cells in the same benches are still schematic. The noise figure is an estimate from .noise plus the sampled kT/C terms, not a transient measurement. The real-number model does not exist yet.
+The pixel, the comparator core (preamp with its CAL switch, and the latch) and the trim array are drawn in Magic, and every bench that uses them simulates their extracted netlists (capacitance only). The column source and the logic interface cells stay schematic, with estimated wire loads. Every figure below is the worst over the locked corners (tt, slow_cold, fast_hot) in the `signoff run` that `make test` made on a clean clone of ae9c329, whose circuits and benches this revision keeps (CI, 23 min 39 s on 8 cores). signoff's own table calls these rows met on the schematic, because the column source and the logic interface cells in the same benches are still schematic. The noise figure is an estimate from .noise plus the sampled kT/C terms, not a transient measurement. The real-number model does not exist yet.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
@@ -24,7 +24,7 @@ The pixel, the comparator core (preamp with its CAL switch, and the latch) and t
 | dark read noise at 85 C | at most 1.0 mV rms | 0.49 mV | fast_hot | met (extracted pixel, estimate; 107 to 125 e- input-referred) |
 | stretch: dark read noise | at most 0.6 mV rms | 0.49 mV | fast_hot | met (stretch) |
 | CTIA phase margin while integrating | at least 55 deg | 87.4 deg | slow_cold | met (schematic CTIA) |
-| CDS buffer phase margin | at least 55 deg | 79.7 deg | fast_hot | met (schematic buffer) |
+| CDS buffer phase margin | at least 55 deg | 79.6 deg | fast_hot | met (schematic buffer) |
 | offset after calibration, reset and full-scale levels | at most 1.5 mV | 0.77 mV | fast_hot | met (extracted) |
 | the same, 12 mismatch seeds at tt | at most 1.5 mV | 0.66 mV | tt, seed 8 | met (extracted) |
 | the same, 12 seeds at fast_hot (the project's own row) | at most 1.5 mV | 1.21 mV | fast_hot, seed 1 | met (extracted) |
