@@ -193,3 +193,8 @@ OUT's preset lost to the reset line's coupling on the drawn pixel
 -----------------------------------------------------------------
 
 On the schematic pixel OUT starts integrating 15 to 35 mV above VREF, as the preset intends (out_low 0.415 to 0.434 V in the inl bench at the three corners and the four crossings). On the drawn pixel it starts at 0.54 to 0.59 V (inl bench in the CI run, extracted). The extracted pixel couples IN to RST by 0.96 fF, so the fall of RST puts about 1.7 fC on IN, which the loop moves to OUT as about 115 mV over the 15 fF of integrating capacitance, on top of the AZ switch's own injection. The CDS removes the step, and OUT still keeps at least 292 mV to its window at the three corners (inl bench, extracted), so no row is missed, but the headroom that the preset buys is mostly spent. This is not fixed in this revision. The next layout revision routes RST away from IN and shields IN, together with the HOLD shield above.
+
+Full-scale residual at fast_hot over 40 seeds
+---------------------------------------------
+
+The 40-seed runs of the offset bench (``make offset-seeds``, extracted pixel, core and array) hold every seed at tt and slow_cold, but 3 of 40 seeds at fast_hot miss 1.5 mV at full scale: seeds 17, 26 and 36 with 1.59, 3.21 and 1.69 mV, while their reset-level residuals are 0.71, 0.94 and 0.70 mV. Their pre-trim offsets are among the largest at that corner (-9.5, -19.0 and +6.6 mV). At the fast_hot reset column the preamp's gain is about 10 % below its full-scale gain (2.96 against 3.28, nominal), so the part of the offset that the latch contributes is referred to the input differently at the two levels, and the code found at the reset level leaves the difference at full scale. The 12 seeds of the CI rows do not include these seeds. The fix is the same as for the gain row: a load that holds the gain at the fast_hot reset level, which is open on the pending list.

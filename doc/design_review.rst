@@ -106,13 +106,13 @@ The first transistor cut was reviewed after it landed, against the specification
      - Each preamp diode kept only the difference of tail plus trim less the bleeds (about 0.8 uA of 6.6 uA a side at tt), so mirror mismatch moved the gain from 2.8 to 18.1 over 36 seeds at tt, and 10 of 12 seeds at fast_hot missed 1.5 mV with the pair 7 to 60 mV from leaving saturation.
      - Change A1 (reviewed, then resized): each side is six diode units and five cross-coupled units of nfet_01v8_lvt W 3 L 1, with no bleeds, so each diode carries 55 % of its branch at every corner. Tail 15 units (about 16 uA), trim bias sink nine times IB.
      - offset bench figures gain_reset, gain_fs, margin_reset_mv, margin_fs_mv and settling_wrong; rows offset_rounding (12 seeds at fast_hot) and offset_mismatch_cold (12 seeds at slow_cold); rows preamp_gain and preamp_settling
-     - partly fixed. In the CI run of this revision (offset bench, extracted): residual 0.51, 0.43 and 0.77 mV at tt, slow_cold and fast_hot, and at most 0.66, 0.75 and 1.21 mV over 12 seeds at each; pair margin at least 107 mV at the reset level and 358 mV at full scale over every corner and seed; gain within 0.92 to 1.11 of nominal on every seed. Gain 3.28, 3.64 and 2.96 against 4, and the settling test reads both decisions wrong on every run: both on the pending list
+     - partly fixed. In the CI run of this revision (offset bench, extracted): residual 0.51, 0.43 and 0.77 mV at tt, slow_cold and fast_hot, and at most 0.66, 0.75 and 1.21 mV over 12 seeds at each; pair margin at least 107 mV at the reset level and 358 mV at full scale over every corner and seed; gain within 0.92 to 1.11 of nominal on every seed. Gain 3.28, 3.64 and 2.96 against 4, and the settling test reads both decisions wrong on every run: both on the pending list. The 40-seed record (doc/offset_seeds.rst) has 3 of 40 seeds at fast_hot over 1.5 mV at full scale (1.59, 3.21 and 1.69 mV), with pre-trim offsets of -9.5, -19.0 and +6.6 mV, because the gain at the fast_hot reset level is about 10 % below that at full scale. Every seed at tt and slow_cold holds (worst 1.12 and 0.80 mV)
    * - F2
      - blocks a row on yield
      - Trim units of 0.42 um x 1 um spread near 15 %, so the 31 to 32 step had a random part near 1.2 LSB, and 3 of 60 further seeds at tt missed 1.5 mV beside a major carry. The full-scale residual was never negative.
      - Units of pfet_01v8 0.42 um x 16 um (1.9 % spread, 0.15 LSB rms at the 31 to 32 step). In the layout each bit line has an idle twin on its E node, so the loads see the same wiring at every code. The one-sided residual was traced to the rounding unit acting at about 0.2 LSB with the first-cut load.
      - row trim_dnl of the trim array's configuration (12 seeds); ``make offset-seeds`` (40 seeds at each locked corner, recorded in doc/offset_seeds.rst)
-     - fixed in the array: worst step 0.29 LSB from the mean over 12 seeds (``signoff run signoff/trim_dac.toml``). The 40-seed record is in doc/offset_seeds.rst
+     - fixed in the array: worst step 0.29 LSB from the mean over 12 seeds (``signoff run signoff/trim_dac.toml``). Over 40 seeds the worst residual is 1.12 mV at tt and 0.80 mV at slow_cold, while 3 of 40 seeds at fast_hot miss at full scale for the cause given under F1 (doc/offset_seeds.rst, ``make offset-seeds``)
    * - F3
      - degrades margin
      - Every bench fed the biases at full VDD from t = 0, so the comparator's bias was ready before the supply.
