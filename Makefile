@@ -1,4 +1,5 @@
 PYTHON ?= python3
+JOBS ?= 2  # ngspice runs at once in the record targets
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all rtl layout crossings offset-seeds test pytest signoff channel-plot clean
@@ -36,7 +37,6 @@ crossings: rtl layout
 # The offset bench with 40 mismatch seeds at each locked corner, outside CI, and the recorded table.
 SEED_CORNERS := tt slow_cold fast_hot
 SEEDS := 40
-JOBS ?= 2
 
 offset-seeds: rtl layout
 	@for corner in $(SEED_CORNERS); do \
