@@ -4,7 +4,7 @@ teapix channel: power-up calibration with cal_sar, one 3.0 nA frame and the sing
 .include "bench/cal_sar.inc"
 
 .param tclk=100n tedge=1.5n tsupply=300n
-.param tframe=1.4u
+.param tframe=1.5u
 .param tramp={tframe+32*tclk}
 .param ramp_low=0.05 ramp_high=0.75 ramp_step=5m
 .param tramp_end={tramp+(ramp_high-ramp_low)/ramp_step*tclk}

@@ -15,7 +15,7 @@ from measure.trip import TripError, find_trip, settled_at, trim_span, worst_magn
 
 CLOCK = 100e-9
 MAX_STEP = 1e-9
-SEARCH_START = 14  # the first search clock; CAL_DONE rises near clock 12 and must have risen by then
+SEARCH_START = 15  # the first search clock; CAL_DONE rises near clock 14 and must have risen by then
 GAIN_STEP = 1e-3
 # A large step and then a small one of the other sign, each held one clock, as a trim step lands
 # 50 ns before the latch decides.
@@ -34,6 +34,11 @@ SPAN = ((12e-3, 72e-3, 10), (0.0, 120e-3, 12))
 # BIAS_TOLERANCE of that mean at the last decision of the search.
 BIAS_NODES = {"tail": "v(vdd)-v(xcmp.xcore.pb)", "trim": "v(vdd)-v(xcmp.itrim)", "mirror": "v(ib_cmp)",
               "common_source": "v(xcmp.xcore.cs)"}
+
+# The bit-0 line charges from its single unit alone, so it settles last of the trim array's lines.
+# Every code change kicks it through the switch gates, so it is judged against its mean at the
+# first decision, before the code first changes.
+LINE_NODES = {"bit0_line": "v(vdd)-v(xcmp.xtrim.d0)"}
 BIAS_TOLERANCE = 1e-3
 
 # The pair's saturation voltage is taken as 5 kT/q from node voltages, which extraction keeps. The
@@ -242,8 +247,9 @@ def calibrate(session, vdd):
     first = measure(session, "t_first", f"when v(trim4)={vdd / 2:.6g} rise=1")
     first_decision = (math.floor(first / CLOCK) - 0.5) * CLOCK
     last_decision = (math.floor(done / CLOCK) - 0.5) * CLOCK
-    lines = [f"let bias_{name} = {expression}" for name, expression in BIAS_NODES.items()]
-    lines += ["set wr_singlescale", "set wr_vecnames", "wrdata bias.data " + " ".join(f"bias_{name}" for name in BIAS_NODES)]
+    nodes = BIAS_NODES | LINE_NODES
+    lines = [f"let bias_{name} = {expression}" for name, expression in nodes.items()]
+    lines += ["set wr_singlescale", "set wr_vecnames", "wrdata bias.data " + " ".join(f"bias_{name}" for name in nodes)]
     session.command("\n".join(lines))
     data = session.folder / "bias.data"
     try:
@@ -252,10 +258,11 @@ def calibrate(session, vdd):
             rows = np.loadtxt(stream, ndmin=2)
     except (OSError, ValueError) as error:
         raise BenchError(f"{data}: {error}") from None
-    if names != ["time", *(f"bias_{name}" for name in BIAS_NODES)] or rows.shape[1] != len(names):
+    if names != ["time", *(f"bias_{name}" for name in nodes)] or rows.shape[1] != len(names):
         raise BenchError(f"{data} holds the columns {names}")
-    settled = {name: settled_at(rows[:, 0], rows[:, index + 1], last_decision, BIAS_TOLERANCE, CLOCK)
-               for index, name in enumerate(BIAS_NODES)}
+    settled = {name: settled_at(rows[:, 0], rows[:, index + 1], first_decision if name in LINE_NODES else last_decision,
+                                BIAS_TOLERANCE, CLOCK)
+               for index, name in enumerate(nodes)}
     return done / CLOCK, code, trace["column"], first_decision, settled
 
 

@@ -118,7 +118,7 @@ xldout dout 0 0 vdd vdd dout_load sky130_fd_sc_hd__inv_1
 set num_threads=1
 save v(vdd) v(clk) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(round) v(cal)
 + v(col) v(dout) v(doutb) v(xcmp.outc) v(xcmp.outr) v(xcmp.itrim) v(ib_cmp)
-+ v(xcmp.xcore.cs) v(xcmp.xcore.rin) v(xcmp.xcore.pb)
++ v(xcmp.xcore.cs) v(xcmp.xcore.rin) v(xcmp.xcore.pb) v(xcmp.xtrim.d0)
 .endc
 
 .end

@@ -34,9 +34,9 @@ xpb1 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 xpb2 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * TAIL
-* Fifteen units give 7.5 times the diode current, about 16 uA, so that the pair's gm sets a
-* short time constant against the loads' gate capacitance. Their saturation voltage stays near
-* 0.2 V, the headroom left with the column at 0.65 V.
+* Twenty-four units give twelve times the diode current, about 24 uA, so that the pair's gm sets a
+* short time constant against the outputs. Their saturation voltage stays near 0.2 V, the headroom
+* left with the column at 0.65 V.
 xt1 CS PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt2 CS PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt3 CS PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -52,42 +52,75 @@ xt12 CS PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 xt13 CS PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt14 CS PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt15 CS PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt16 CS PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt17 CS PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt18 CS PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt19 CS PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt20 CS PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt21 CS PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt22 CS PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt23 CS PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt24 CS PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INPUT PAIR
 * The wells sit on the common source, so the pair has no body effect over the column range.
+* A ramp step moves CS by half the step, and the column-side gate couples it into the column,
+* which recovers only through the pixel's follower within the decision's 50 ns. A larger pair
+* would gain matching but leave that kick in the settling test.
 xpc OUTC COL CS CS sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 um2 for about 4 mV pre-trim sigma
 xpr OUTR RIN CS CS sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 um2 for about 4 mV pre-trim sigma
 xdc CS CS CS CS sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ dummy, off, the size of a drawn pair finger
 xdr CS CS CS CS sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ dummy, off, the size of a drawn pair finger
 
 * LOADS
-* Each output has six diode units and five units of a cross-coupled pair, all alike and at the same
-* gate voltage, so the diode carries 55 % of its branch and gm_x/gm_d is 5/6 at every corner. The
-* differential load is gm_d - gm_x, a sixth of gm_d, for a gain near 4. The load's gate sets the
-* outputs' time constant against the pair's gm, so the units are small, and L is 1 um because
-* shorter LVT units have a higher threshold and lift the output common mode.
-xlc1 OUTC OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ diode unit, 3 um2
-xlc2 OUTC OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlc3 OUTC OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlc4 OUTC OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlc5 OUTC OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlc6 OUTC OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xxc1 OUTC OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ cross unit, 3 um2
-xxc2 OUTC OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xxc3 OUTC OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xxc4 OUTC OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xxc5 OUTC OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlr1 OUTR OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ diode unit, 3 um2
-xlr2 OUTR OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlr3 OUTR OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlr4 OUTR OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlr5 OUTR OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlr6 OUTR OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xxr1 OUTR OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ cross unit, 3 um2
-xxr2 OUTR OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xxr3 OUTR OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xxr4 OUTR OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xxr5 OUTR OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Each output has eleven diode units and ten units of a cross-coupled pair, all alike and at the
+* same gate voltage, so the diode carries 52 % of its branch and gm_x/gm_d is 10/11 at every
+* corner. The differential load is gm_d - gm_x plus the output conductances, for a gain near 5.
+* The units' gates set the outputs' time constant against the pair's gm, so each unit is short
+* and small (0.49 um2), and W/L is 4 to keep the output common mode low enough for the pair's
+* margin at the fast_hot reset column.
+xlc1 OUTC OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ diode unit
+xlc2 OUTC OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xlc3 OUTC OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xlc4 OUTC OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xlc5 OUTC OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xlc6 OUTC OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xlc7 OUTC OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xlc8 OUTC OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xlc9 OUTC OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xlc10 OUTC OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xlc11 OUTC OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xxc1 OUTC OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ cross unit
+xxc2 OUTC OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xxc3 OUTC OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xxc4 OUTC OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xxc5 OUTC OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xxc6 OUTC OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xxc7 OUTC OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xxc8 OUTC OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xxc9 OUTC OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xxc10 OUTC OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xlr1 OUTR OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ diode unit
+xlr2 OUTR OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xlr3 OUTR OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xlr4 OUTR OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xlr5 OUTR OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xlr6 OUTR OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xlr7 OUTR OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xlr8 OUTR OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xlr9 OUTR OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xlr10 OUTR OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xlr11 OUTR OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xxr1 OUTR OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ cross unit
+xxr2 OUTR OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xxr3 OUTR OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xxr4 OUTR OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xxr5 OUTR OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xxr6 OUTR OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xxr7 OUTR OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xxr8 OUTR OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xxr9 OUTR OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xxr10 OUTR OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
 * CAL SWITCH
 * The column levels lie below 0.7 V, where the NMOS side of each gate conducts.

@@ -39,12 +39,17 @@ set groups {
         {xt1 pfet_01v8 2 1 VDD PB CS} {xt2 pfet_01v8 2 1 VDD PB CS} {xt3 pfet_01v8 2 1 VDD PB CS}
         {xt4 pfet_01v8 2 1 VDD PB CS} {xt5 pfet_01v8 2 1 VDD PB CS}
         {tap VDD}
-        {xt6 pfet_01v8 2 1 VDD PB CS}
-        {xt7 pfet_01v8 2 1 VDD PB CS} {xt8 pfet_01v8 2 1 VDD PB CS} {xt9 pfet_01v8 2 1 VDD PB CS}
-        {xt10 pfet_01v8 2 1 VDD PB CS}
+        {xt6 pfet_01v8 2 1 VDD PB CS} {xt7 pfet_01v8 2 1 VDD PB CS} {xt8 pfet_01v8 2 1 VDD PB CS}
+        {xt9 pfet_01v8 2 1 VDD PB CS} {xt10 pfet_01v8 2 1 VDD PB CS}
         {tap VDD}
         {xt11 pfet_01v8 2 1 VDD PB CS} {xt12 pfet_01v8 2 1 VDD PB CS} {xt13 pfet_01v8 2 1 VDD PB CS}
         {xt14 pfet_01v8 2 1 VDD PB CS} {xt15 pfet_01v8 2 1 VDD PB CS}
+        {tap VDD}
+        {xt16 pfet_01v8 2 1 VDD PB CS} {xt17 pfet_01v8 2 1 VDD PB CS} {xt18 pfet_01v8 2 1 VDD PB CS}
+        {xt19 pfet_01v8 2 1 VDD PB CS} {xt20 pfet_01v8 2 1 VDD PB CS}
+        {tap VDD}
+        {xt21 pfet_01v8 2 1 VDD PB CS} {xt22 pfet_01v8 2 1 VDD PB CS}
+        {xt23 pfet_01v8 2 1 VDD PB CS} {xt24 pfet_01v8 2 1 VDD PB CS}
         {tap VDD}
     }
     pc {
@@ -57,17 +62,26 @@ set groups {
     }
     n {
         {tap VSS}
-        {xlc1 nfet_01v8_lvt 3 1 OUTC OUTC VSS} {xxc1 nfet_01v8_lvt 3 1 OUTC OUTR VSS} {xlr1 nfet_01v8_lvt 3 1 OUTR OUTR VSS}
-        {xxr1 nfet_01v8_lvt 3 1 OUTR OUTC VSS} {xlc2 nfet_01v8_lvt 3 1 OUTC OUTC VSS} {xlr2 nfet_01v8_lvt 3 1 OUTR OUTR VSS}
+        {xlc1 nfet_01v8_lvt 1.4 0.35 OUTC OUTC VSS} {xxc1 nfet_01v8_lvt 1.4 0.35 OUTC OUTR VSS} {xxr1 nfet_01v8_lvt 1.4 0.35 OUTR OUTC VSS}
+        {xlr1 nfet_01v8_lvt 1.4 0.35 OUTR OUTR VSS} {xlr2 nfet_01v8_lvt 1.4 0.35 OUTR OUTR VSS} {xxr2 nfet_01v8_lvt 1.4 0.35 OUTR OUTC VSS}
         {tap VSS}
-        {xxc2 nfet_01v8_lvt 3 1 OUTC OUTR VSS} {xxr2 nfet_01v8_lvt 3 1 OUTR OUTC VSS} {xlc3 nfet_01v8_lvt 3 1 OUTC OUTC VSS}
-        {xxc3 nfet_01v8_lvt 3 1 OUTC OUTR VSS} {xlr3 nfet_01v8_lvt 3 1 OUTR OUTR VSS}
+        {xxc2 nfet_01v8_lvt 1.4 0.35 OUTC OUTR VSS} {xlc2 nfet_01v8_lvt 1.4 0.35 OUTC OUTC VSS} {xlc3 nfet_01v8_lvt 1.4 0.35 OUTC OUTC VSS}
+        {xxc3 nfet_01v8_lvt 1.4 0.35 OUTC OUTR VSS} {xxr3 nfet_01v8_lvt 1.4 0.35 OUTR OUTC VSS} {xlr3 nfet_01v8_lvt 1.4 0.35 OUTR OUTR VSS}
         {tap VSS}
-        {xlc4 nfet_01v8_lvt 3 1 OUTC OUTC VSS} {xxr3 nfet_01v8_lvt 3 1 OUTR OUTC VSS} {xlr4 nfet_01v8_lvt 3 1 OUTR OUTR VSS}
-        {xxc4 nfet_01v8_lvt 3 1 OUTC OUTR VSS} {xxr4 nfet_01v8_lvt 3 1 OUTR OUTC VSS}
+        {xlr4 nfet_01v8_lvt 1.4 0.35 OUTR OUTR VSS} {xxr4 nfet_01v8_lvt 1.4 0.35 OUTR OUTC VSS} {xxc4 nfet_01v8_lvt 1.4 0.35 OUTC OUTR VSS}
+        {xlc4 nfet_01v8_lvt 1.4 0.35 OUTC OUTC VSS} {xlc5 nfet_01v8_lvt 1.4 0.35 OUTC OUTC VSS} {xxc5 nfet_01v8_lvt 1.4 0.35 OUTC OUTR VSS}
         {tap VSS}
-        {xlc5 nfet_01v8_lvt 3 1 OUTC OUTC VSS} {xlr5 nfet_01v8_lvt 3 1 OUTR OUTR VSS} {xxc5 nfet_01v8_lvt 3 1 OUTC OUTR VSS}
-        {xlc6 nfet_01v8_lvt 3 1 OUTC OUTC VSS} {xxr5 nfet_01v8_lvt 3 1 OUTR OUTC VSS} {xlr6 nfet_01v8_lvt 3 1 OUTR OUTR VSS}
+        {xxr5 nfet_01v8_lvt 1.4 0.35 OUTR OUTC VSS} {xlr5 nfet_01v8_lvt 1.4 0.35 OUTR OUTR VSS} {xlc6 nfet_01v8_lvt 1.4 0.35 OUTC OUTC VSS}
+        {xlr6 nfet_01v8_lvt 1.4 0.35 OUTR OUTR VSS} {xlr7 nfet_01v8_lvt 1.4 0.35 OUTR OUTR VSS} {xxr6 nfet_01v8_lvt 1.4 0.35 OUTR OUTC VSS}
+        {tap VSS}
+        {xxc6 nfet_01v8_lvt 1.4 0.35 OUTC OUTR VSS} {xlc7 nfet_01v8_lvt 1.4 0.35 OUTC OUTC VSS} {xlc8 nfet_01v8_lvt 1.4 0.35 OUTC OUTC VSS}
+        {xxc7 nfet_01v8_lvt 1.4 0.35 OUTC OUTR VSS} {xxr7 nfet_01v8_lvt 1.4 0.35 OUTR OUTC VSS} {xlr8 nfet_01v8_lvt 1.4 0.35 OUTR OUTR VSS}
+        {tap VSS}
+        {xlr9 nfet_01v8_lvt 1.4 0.35 OUTR OUTR VSS} {xxr8 nfet_01v8_lvt 1.4 0.35 OUTR OUTC VSS} {xxc8 nfet_01v8_lvt 1.4 0.35 OUTC OUTR VSS}
+        {xlc9 nfet_01v8_lvt 1.4 0.35 OUTC OUTC VSS} {xlc10 nfet_01v8_lvt 1.4 0.35 OUTC OUTC VSS} {xxc9 nfet_01v8_lvt 1.4 0.35 OUTC OUTR VSS}
+        {tap VSS}
+        {xxr9 nfet_01v8_lvt 1.4 0.35 OUTR OUTC VSS} {xlr10 nfet_01v8_lvt 1.4 0.35 OUTR OUTR VSS} {xlr11 nfet_01v8_lvt 1.4 0.35 OUTR OUTR VSS}
+        {xxr10 nfet_01v8_lvt 1.4 0.35 OUTR OUTC VSS} {xxc10 nfet_01v8_lvt 1.4 0.35 OUTC OUTR VSS} {xlc11 nfet_01v8_lvt 1.4 0.35 OUTC OUTC VSS}
         {tap VSS}
     }
     n {
@@ -108,8 +122,10 @@ set groups {
 # Source and drain nets run on metal 2 tracks above the row, gate nets on tracks below it, one
 # track per net, counted outwards from the row. SET, CLR, PC and PR
 # lie between tracks that do not reach the latch, so that their couplings stay mirror images.
-set upper {VSS VDD CS OUTC OUTR PB IB ITRIM COL RIN CALB Q1 PC SET CLR PR Q2 RAMP TS SETB CLRB SETD CLRD DOUT DOUTB}
-set lower {PB IB CS COL RIN OUTC OUTR CAL CLK CALB SETB CLRB SETD CLRD DOUT SET CLR DOUTB}
+# OUTC and OUTR take the tracks nearest the row, with empty slots (-) between them, because
+# their capacitance sets the preamp's time constant and a coupling between them counts twice.
+set upper {OUTC - - - OUTR - VSS VDD PB CS IB ITRIM COL RIN CALB Q1 PC SET CLR PR Q2 RAMP TS SETB CLRB SETD CLRD DOUT DOUTB}
+set lower {OUTC - - - OUTR - COL RIN CS PB IB CAL CALB CLK SETB CLRB SETD CLRD DOUT SET CLR DOUTB}
 set ports {COL RAMP CLK CAL OUTC OUTR ITRIM IB DOUT DOUTB VDD VSS}
 set labels {CS RIN PB}
 set gap 0.6
@@ -232,6 +248,10 @@ foreach net $lower {
 foreach side {upper lower} {
     set index 0
     foreach net [set $side] {
+        if {$net eq "-"} {
+            incr index
+            continue
+        }
         if {![dict exists $extent $side/$net]} {
             error "the $side track of $net has no terminal"
         }

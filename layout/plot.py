@@ -26,8 +26,8 @@ def main():
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.zoom_fit()
-    box = view.box()
-    height = round(options.width * box.height() / box.width())
+    box = view.active_cellview().layout().top_cell().dbbox()
+    height = max(1, round(options.width * box.height() / box.width()))
     view.save_image(options.png, options.width, height)
 
 

@@ -45,15 +45,13 @@ set half [expr {$pitch / 2.0}]
 set array_base 17.7
 set pmos_y 14.6
 
-# Each bit line has an idle twin of the same length beside it, on the bit's idle node (E). At every
-# code one of the two hangs on each load, so the wiring capacitance that each load sees does not
-# change with the code. With a bare bit line the capacitance moved between the loads at each carry,
-# and through the latch's kickback the 31 to 32 step of the extracted array grew to about 4 LSB.
+# The bit lines reach the outputs through PMOS cascode switches, so their wiring never loads the
+# preamp and needs no idle twin.
 set vdd_left {0.0 0.5}
 set itrim_left 1.1
 set outer_left 2.04
 
-set line_order {D5 E5 D4 E4 D3 E3 D2 E2 D1 E1 D0 E0 DR}
+set line_order {D5 D4 D3 D2 D1 D0 DR}
 set index 0
 foreach net $line_order {
     set bit_x($net) [expr {$outer_left + $unit_l + 1.26 + 0.5 * $index}]
@@ -92,7 +90,6 @@ for {set p 0} {$p < 32} {incr p} {
 set slot(0,0) {unit DR}
 set slot(0,1) {unit dummy}
 foreach column {0 1} { set slot(33,$column) {unit dummy} }
-set unit_top [expr {$array_base + 33 * $pitch + $half}]
 
 for {set row 0} {$row < 34} {incr row} {
     foreach column {0 1} {
@@ -136,6 +133,7 @@ for {set row 0} {$row < 34} {incr row} {
             set line $bit_x($net)
             r m1 [expr {min($inner_x, $line)}] [expr {$y - 0.31}] [expr {max($inner_x, $line)}] [expr {$y - 0.05}]
             via1 $line [expr {$y - 0.18}]
+            set line_top($net) [expr {$y + 0.02}]
         }
     }
 }
@@ -213,34 +211,32 @@ foreach x [list $itrim_left $itrim_right] {
 r m3 [expr {$itrim_left - 0.3}] [expr {$itrim_y - 0.3}] [expr {$itrim_right + 0.3}] [expr {$itrim_y + 0.3}]
 
 # SWITCHES AND INVERTERS
-# NMOS devices over the VSS rail, the inverters' PMOS devices under the VDD rail, and a channel
-# of metal1 tracks between them, reached by metal2 stubs. The bit lines come down the middle to
-# their tracks, so no device sits under them.
+# The inverters' NMOS devices over the VSS rail, their PMOS devices and the PMOS switches under the
+# VDD rail, and a channel of metal1 tracks between them, reached by metal2 stubs. The bit lines
+# come down the middle to their tracks, so no device sits under them.
 set nmos_y 1.75
 set track_base 2.9
 set track_pitch 0.56
-# Empty slots keep OUTC and OUTR clear of the bit lines and of the rounding line.
-set tracks {TRIM TRIMB {} OUTC OUTR {} D0 E0 D1 E1 D2 E2 D3 E3 D4 E4 D5 E5 {} DR}
+# Empty slots keep OUTC and OUTR apart and clear of the bit lines and of the rounding line.
+set tracks {TRIM TRIMB {} OUTC {} OUTR {} D0 D1 D2 D3 D4 D5 {} DR}
 set index 0
 foreach net $tracks {
     if {$net != ""} { set track_y($net) [expr {$track_base + $index * $track_pitch}] }
     incr index
 }
 
-# name left gate right, one group per bit
+# kind name left gate right, one group per bit
 set groups {}
 foreach bit {5 4 3 2 1 0} {
     lappend groups [list \
-        [list xitrim${bit}n VSS TRIM$bit TRIM${bit}B] \
-        [list xs${bit}c OUTC TRIM$bit D$bit] \
-        [list xs${bit}r D$bit TRIM${bit}B OUTR] \
-        [list xe${bit}c OUTC TRIM${bit}B E$bit] \
-        [list xe${bit}r E$bit TRIM$bit OUTR]]
+        [list inverter xitrim${bit}n VSS TRIM$bit TRIM${bit}B] \
+        [list switch xs${bit}c OUTC TRIM${bit}B D$bit] \
+        [list switch xs${bit}r D$bit TRIM$bit OUTR]]
 }
 lappend groups [list \
-    [list xiroundn VSS ROUND ROUNDB] \
-    [list xsrr DR ROUND OUTR] \
-    [list xsrd VSS ROUNDB DR]]
+    [list inverter xiroundn VSS ROUND ROUNDB] \
+    [list switch xsrr DR ROUNDB OUTR] \
+    [list switch xsrd VSS ROUND DR]]
 
 # The track that a net uses: the shared slots hold each group's own gate nets.
 proc track_of {net} {
@@ -253,26 +249,21 @@ set stubs {}
 set x -8.4
 set left_end $x
 foreach group $groups {
-    set group_end [expr {$x + ([llength $group] - 1) * 1.3}]
+    set group_end [expr {$x + ([llength $group] - 1) * 1.7}]
     set band_end [expr {$bit_x(DR) + 1.2}]
     if {$group_end > $bit_x(D5) - 0.7 && $x < $band_end} { set x $band_end }
     foreach device $group {
-        lassign $device name left gate right
-        place nfet_01v8 $x $nmos_y w 0.42 l 0.15 nf 1 topc 1 botc 0
-        foreach net [list $left $right] dx {-0.22 0.22} {
-            if {$net == "VSS"} {
-                r m1 [expr {$x + $dx - 0.115}] 0.6 [expr {$x + $dx + 0.115}] [expr {$nmos_y + 0.055}]
-            } else {
-                via1 [expr {$x + $dx}] [expr {$nmos_y - 0.155}]
-                lappend stubs [list $net [expr {$x + $dx}] [expr {$nmos_y - 0.155}]]
-            }
-        }
-        r m1 [expr {$x - 0.78}] [expr {$nmos_y + 0.215}] [expr {$x + 0.145}] [expr {$nmos_y + 0.445}]
-        via1 [expr {$x - 0.65}] [expr {$nmos_y + 0.4}]
-        lappend stubs [list $gate [expr {$x - 0.65}] [expr {$nmos_y + 0.4}]]
+        lassign $device kind name left gate right
+        if {$kind == "inverter"} {
+            place nfet_01v8 $x $nmos_y w 0.42 l 0.15 nf 1 topc 1 botc 0
+            r m1 [expr {$x - 0.335}] 0.6 [expr {$x - 0.105}] [expr {$nmos_y + 0.055}]
+            via1 [expr {$x + 0.22}] [expr {$nmos_y - 0.155}]
+            lappend stubs [list $right [expr {$x + 0.22}] [expr {$nmos_y - 0.155}]]
+            r m1 [expr {$x - 0.78}] [expr {$nmos_y + 0.215}] [expr {$x + 0.145}] [expr {$nmos_y + 0.445}]
+            via1 [expr {$x - 0.65}] [expr {$nmos_y + 0.4}]
+            lappend stubs [list $gate [expr {$x - 0.65}] [expr {$nmos_y + 0.4}]]
 
-        # the inverter's PMOS device stands over its NMOS device
-        if {[string match xi* $name]} {
+            # its PMOS device stands over the NMOS device
             place pfet_01v8 $x $pmos_y w 0.84 l 0.15 nf 1 topc 0 botc 1
             r m1 [expr {$x - 0.335}] [expr {$pmos_y + 0.5}] [expr {$x - 0.105}] [expr {$pmos_y + 1.0}]
             via1 [expr {$x + 0.22}] [expr {$pmos_y + 0.18}]
@@ -280,17 +271,33 @@ foreach group $groups {
             r m1 [expr {$x - 0.78}] [expr {$pmos_y - 0.675}] [expr {$x + 0.145}] [expr {$pmos_y - 0.445}]
             via1 [expr {$x - 0.65}] [expr {$pmos_y - 0.6}]
             lappend stubs [list $gate [expr {$x - 0.65}] [expr {$pmos_y - 0.6}]]
+        } else {
+            # A switch's gate via sits further out than an inverter's, clear of its longer channel.
+            place pfet_01v8 $x $pmos_y w 0.84 l 0.35 nf 1 topc 0 botc 1
+            foreach net [list $left $right] dx {-0.32 0.32} {
+                via1 [expr {$x + $dx}] [expr {$pmos_y + 0.18}]
+                if {$net == "VSS"} {
+                    r m2 [expr {$x + $dx - 0.13}] 0.3 [expr {$x + $dx + 0.13}] [expr {$pmos_y + 0.18}]
+                    via1 [expr {$x + $dx}] 0.3
+                } else {
+                    lappend stubs [list $net [expr {$x + $dx}] [expr {$pmos_y + 0.18}]]
+                }
+            }
+            r m1 [expr {$x - 1.03}] [expr {$pmos_y - 0.675}] [expr {$x + 0.145}] [expr {$pmos_y - 0.445}]
+            via1 [expr {$x - 0.9}] [expr {$pmos_y - 0.6}]
+            lappend stubs [list $gate [expr {$x - 0.9}] [expr {$pmos_y - 0.6}]]
         }
-        set x [expr {$x + 1.3}]
+        set x [expr {$x + 1.7}]
     }
     set x [expr {$x + 0.4}]
 }
 set right_end $x
 
-# bit lines and their twins down to their tracks
+# bit lines down to their tracks
+# Each line ends at its highest unit. A code change kicks the lines through the switch gates, and
+# the short lines of the small bits recover through their small currents within the clock.
 foreach net $line_order {
-    set line_top [expr {$net == "DR" ? $array_base + 0.2 : $unit_top + 0.2}]
-    r m2 [expr {$bit_x($net) - 0.13}] $track_y($net) [expr {$bit_x($net) + 0.13}] $line_top
+    r m2 [expr {$bit_x($net) - 0.13}] $track_y($net) [expr {$bit_x($net) + 0.13}] $line_top($net)
     lappend stubs [list $net $bit_x($net) $track_y($net)]
 }
 

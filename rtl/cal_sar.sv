@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module cal_sar #(
-    parameter int WAIT_CLOCKS = 4  // clocks between reset release and the first decision, less one
+    parameter int WAIT_CLOCKS = 5  // clocks between reset release and the first decision, less one
 ) (
     input  logic       clk,
     input  logic       rst_n,
