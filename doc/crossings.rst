@@ -32,12 +32,12 @@ Each block's shortest bench was run once at the four crossings that the specific
      - 85 C
      - high
 
-The run was ``make crossings JOBS=3`` on the circuits and benches of the revision that CI ran green (ae9c329), 2026-12-22, with the pixel, the comparator core and the trim array extracted (capacitance only) and the CTIA and buffer benches on their schematics. The noise bench runs at 85 C at every corner, as its row does. The figures were read from each run's log.
+The run was ``make crossings JOBS=3`` on the circuits and benches of the revision that CI ran green (ae9c329), 2026-12-22, with the pixel, the comparator core and the trim array extracted (capacitance only) and the CTIA and buffer benches on their schematics. The noise bench runs at 85 C at every corner, as its row does. After change A3 and the preamp's resizing (2e534ee), the offset and channel benches were run again at the four crossings (``signoff sim crossings/teapix_crossings.toml offset channel --corner ss_cold_1v9,ff_hot_1v7,ss_cold_1v7_low_rc,ff_hot_1v9_high_rc --samples 0 -j 4``), and their rows below are from that run. The pixel's rows are from the first run, because the pixel did not change. The figures were read from each run's log.
 
 Results
 -------
 
-Every bench ran and every row holds at every crossing. The two misses are the project's own rows preamp_gain and preamp_settling, which miss at the locked corners too and are on the pending list.
+Every bench ran and every row holds at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -88,49 +88,54 @@ Every bench ran and every row holds at every crossing. The two misses are the pr
      - 109.4
      - 122.5
    * - offset after calibration, mV (at most 1.5)
-     - 0.48
+     - 0.01
+     - 0.67
+     - 0.14
      - 0.61
-     - 0.43
-     - 0.77
    * - calibration, clocks (at most 16)
-     - 13.02
-     - 13.02
-     - 13.02
-     - 13.02
+     - 14.02
+     - 14.02
+     - 14.02
+     - 14.02
    * - bias settled before the first decision, clocks (at least 1)
-     - 1.18
-     - 1.40
-     - 1.05
-     - 1.50
+     - 2.08
+     - 2.29
+     - 1.92
+     - 2.40
    * - trim span, mV (at least 25)
-     - 41.3
-     - 45.8
-     - 41.2
-     - 46.2
+     - 29.4
+     - 33.4
+     - 29.2
+     - 33.9
    * - pair margin at the reset level, mV (at least 100)
-     - 285
-     - 121
-     - 279
-     - 128
-   * - preamp gain at the reset level (at least 4, pending)
-     - 3.69
-     - 2.92
-     - 3.64
-     - 2.96
-   * - settling test, decisions wrong of 2 (0, pending)
-     - 2
-     - 2
-     - 2
-     - 2
+     - 276
+     - 147
+     - 270
+     - 154
+   * - preamp gain at the reset level (at least 4)
+     - 5.74
+     - 4.30
+     - 5.78
+     - 4.30
+   * - preamp gain at full scale
+     - 5.93
+     - 5.35
+     - 6.00
+     - 5.23
+   * - settling test, decisions wrong of 2 (0)
+     - 0
+     - 0
+     - 0
+     - 0
    * - channel ok (1)
      - 1
      - 1
      - 1
      - 1
    * - channel power, uW
-     - 92.9
-     - 83.6
-     - 78.6
-     - 98.3
+     - 111.9
+     - 101.0
+     - 94.6
+     - 118.8
 
-``make crossings`` exits with an error because signoff reports the two pending rows as missed. Channel power is printed at every crossing, but its row applies at tt alone.
+``make crossings`` exits with an error because signoff judges the power row at every crossing, where it reports 111.9 and 118.8 uW at 1.9 V as missed. The power row applies at tt alone, where the channel takes 105.8 uW.

@@ -140,7 +140,7 @@ The 64 larger units put 2.7 pF (12 um units) to 3.7 pF (16 um units) of gate on 
 Bit-line capacitance moved between the loads at each carry
 ----------------------------------------------------------
 
-The first drawing of the trim array gave each bit one metal2 line of about 80 um through the array. At code 32 OUTC carried the line of bit 5 and OUTR the five lines of bits 4 to 0 and the rounding line, and at code 31 the other way round. The latch's kickback turns such a capacitance difference into offset, so the extracted 31 to 32 step was about 4 LSB. The offset bench at tt (extracted array, first-cut preamp with the six-times-IB sink, under build/) found code 31 with a residual of 2.25 mV, against 0.60 mV with the schematic array, and a pre-trim offset of -2.54 mV. With the bit lines' wiring capacitance taken out of the extracted netlist the residual was 0.008 mV. Each bit line now has an idle twin on its E node beside it, so that one line of each bit hangs on each load at every code. The units sit next to the switches with the diodes above them, and the rounding unit sits at the bottom edge, so that its line, which hangs on OUTR only during the search, is short. The same run gave a pre-trim offset of 0.004 mV, a symmetric span (39.2 and 39.3 mV) and a residual of 0.55 mV at code 31. With the final array (16 um units, 40 diodes) it gives a pre-trim offset of 0.005 mV, spans of 37.4 and 37.4 mV and a residual of 0.62 mV, and 12 seeds at tt gave at most 0.94 mV with that preamp.
+The first drawing of the trim array gave each bit one metal2 line of about 80 um through the array. At code 32 OUTC carried the line of bit 5 and OUTR the five lines of bits 4 to 0 and the rounding line, and at code 31 the other way round. The latch's kickback turns such a capacitance difference into offset, so the extracted 31 to 32 step was about 4 LSB. The offset bench at tt (extracted array, first-cut preamp with the six-times-IB sink, under build/) found code 31 with a residual of 2.25 mV, against 0.60 mV with the schematic array, and a pre-trim offset of -2.54 mV. With the bit lines' wiring capacitance taken out of the extracted netlist the residual was 0.008 mV. Each bit line now has an idle twin on its E node beside it, so that one line of each bit hangs on each load at every code. The units sit next to the switches with the diodes above them, and the rounding unit sits at the bottom edge, so that its line, which hangs on OUTR only during the search, is short. The same run gave a pre-trim offset of 0.004 mV, a symmetric span (39.2 and 39.3 mV) and a residual of 0.55 mV at code 31. With the final array (16 um units, 40 diodes) it gives a pre-trim offset of 0.005 mV, spans of 37.4 and 37.4 mV and a residual of 0.62 mV, and 12 seeds at tt gave at most 0.94 mV with that preamp. Change A3 later made the steering switches cascodes, which keeps every bit line off the loads, so the twins were removed (see Trim bit lines on the preamp's outputs, below).
 
 Rounding unit short of half an LSB in the comparator
 ----------------------------------------------------
@@ -198,3 +198,39 @@ Full-scale residual at fast_hot over 40 seeds
 ---------------------------------------------
 
 The 40-seed runs of the offset bench (``make offset-seeds``, extracted pixel, core and array) hold every seed at tt and slow_cold, but 3 of 40 seeds at fast_hot miss 1.5 mV at full scale: seeds 17, 26 and 36 with 1.59, 3.21 and 1.69 mV, while their reset-level residuals are 0.71, 0.94 and 0.70 mV. Their pre-trim offsets are among the largest at that corner (-9.5, -19.0 and +6.6 mV). At the fast_hot reset column the preamp's gain is about 10 % below its full-scale gain (2.96 against 3.28, nominal), so the part of the offset that the latch contributes is referred to the input differently at the two levels, and the code found at the reset level leaves the difference at full scale. The 12 seeds of the CI rows do not include these seeds. The fix is the same as for the gain row: a load that holds the gain at the fast_hot reset level, which is open on the pending list.
+
+Trim bit lines on the preamp's outputs
+--------------------------------------
+
+The extracted preamp's differential bandwidth was 11.2 MHz at tt (gain 3.84, gain-bandwidth 43 MHz), while the same preamp with the trim array replaced by ideal currents reached 29.9 MHz (121 MHz). The trim array's NMOS switches conducted in triode with their gates at VDD, so each bit line and its idle twin followed its output, and their wiring (17 to 35 fF a line, 8 fF between D5 and E5) hung on OUTC and OUTR, about 210 fF a side on top of about 120 fF of the core (small decks of the extracted core and array, tt, reset column, code 31). Change A3 (reviewed, see the design review) makes each steering switch a pfet_01v8 of W 0.84 L 0.35 whose gate is at 0 V when it conducts, so it works as a cascode. Its bit line sits at the switch's VSG, 0.85 to 1.26 V over the corners, whatever the output does, and each output sees one switch drain per bit at every code, so the idle twins were removed. The same decks with the A3 array gave 28.2 MHz and 108 MHz. Each bit line now ends at its highest unit, because a code change kicks the lines through the switch gates and the small bits recover only through their own current (review finding A3-1).
+
+Preamp output wiring in the core
+--------------------------------
+
+With the smaller load units the extracted OUTC still carried 65 fF of wiring, 17.5 fF of it to OUTR, which counts twice in the differential time constant. Every terminal of the core's single row runs on metal 1 to a track beyond the tallest device, so the load units' stubs were as long as the widest pair finger, and OUTC and OUTR ran on neighbouring tracks. They now take the tracks nearest the row with empty slots between them. The track separation removed about 2.3 fF of the coupling for each side of the row, and the rest lies in the stubs of the alternating load units. The drawn core now carries 57 fF on OUTC, 13 fF of it to OUTR (``signoff extract signoff/comparator_core.toml comparator_core``).
+
+Column kicked through the pair's gate
+-------------------------------------
+
+With the pair at W 24 L 1.5 a side (for gain and matching) the settling test read one decision wrong at tt on the extracted blocks (offset bench on a scratch copy), although the preamp alone settled to within 0.12 mV. A ramp step moves CS by about half the step, and the column-side gate couples it into the column, which recovers only through the pixel's follower (about 20 kOhm against 1 pF). In small decks with a 20 kOhm column source the error 51 ns after a 16 mV step was 0.25 mV with that pair, 0.12 mV with a W 16 L 1 pair, and 0.09 mV with a 1 kOhm source. The pair is back at W 16 L 1, 16 um2 a side.
+
+Pair fingers at the fast_hot reset column
+-----------------------------------------
+
+Drawn as four W 4 fingers a side, the pair's extracted VSG at fast_hot was about 16 mV lower than that of one W 16 device, so it kept 16 mV less margin at the 0.29 V reset column and the offset bench gave a gain of 3.71 there against 5.13 at full scale (extracted, nominal). Narrow fingers of pfet_01v8_lvt fall in another bin of the kit's model. With two W 8 fingers a side, as on the first drawn core, the gain at the fast_hot reset column is 4.30 and the pair keeps 154 mV of margin (offset bench, extracted, nominal).
+
+Trim bias settling behind the cascode array
+-------------------------------------------
+
+With the A3 array the trim bias settled 13 ns later at slow_cold, so the first decision came only 0.92 clocks after it. cal_sar now waits five clocks: the first decision is at 0.85 us and CAL_DONE at 14.02 clocks, with 2.18, 1.92 and 2.40 clocks to spare at tt, slow_cold and fast_hot (offset bench, extracted, nominal). The bit-0 line, which charges from its one unit alone, is now watched too. Every code change kicks it, so its settling is judged against its mean at the first decision, and it settles at 0.60 to 0.63 us. The channel bench's frame starts one clock later, at 1.5 us.
+
+Preamp gain and settling, three attempts
+----------------------------------------
+
+The rows preamp_gain (at least 4 at the reset column) and preamp_settling (no wrong decision 49 ns after a 16 mV step to 0.3 mV of the other sign) were open after the core was first drawn. The attempts, each on the extracted core and array:
+
+- First, the reviewed load at 6:5 with units of W 3 L 1 and a 15-unit tail: gain 3.28, 3.64 and 2.96 at tt, slow_cold and fast_hot, and both settling decisions wrong at every corner (CI run on a clean clone of ae9c329).
+- Second, in small decks, shorter and smaller load units alone (W 1.5 L 0.5): the error 51 ns after the 16 mV step only fell from 1.8 to 0.8 mV at tt. Taking the trim array out of the deck showed that its bit lines held most of the outputs' capacitance.
+- Third, change A3 with the preamp resized (tail 24 units, pair W 16 L 1 in two fingers a side, 11 diode and 10 cross units of W 1.4 L 0.35, outputs' wiring cut): gain 5.11, 5.78 and 4.30, no wrong decision at any corner, pair margin at least 154 mV at the reset column (``signoff sim signoff/teapix.toml offset --corner CORNER --samples 0`` on 2e534ee, extracted). Both rows are met.
+
+The larger tail raises the channel's power at tt from 87.4 to 105.8 uW against 110 uW (channel bench, extracted, nominal), and the trim span falls from 41.1 to 29.1 mV against 25 mV, because the pair's gm rose.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification and the locked rows before design work, by reading only. Each finding below gave a change to the plan, and each change has a bench figure that shows it. A second review of the plan added case S1. Status is what the benches of this revision show, and names the run. The review of the first cut (F1 to F6) and the review of the changes made for it (A1 and A2) follow.
+The plan was reviewed against the specification and the locked rows before design work, by reading only. Each finding below gave a change to the plan, and each change has a bench figure that shows it. A second review of the plan added case S1. Status is what the benches of this revision show, and names the run. The review of the first cut (F1 to F6), the review of the changes made for it (A1 and A2) and the review of the later change to the trim array (A3) follow.
 
 .. list-table::
    :header-rows: 1
@@ -104,19 +104,19 @@ The first transistor cut was reviewed after it landed, against the specification
    * - F1
      - blocks rows
      - Each preamp diode kept only the difference of tail plus trim less the bleeds (about 0.8 uA of 6.6 uA a side at tt), so mirror mismatch moved the gain from 2.8 to 18.1 over 36 seeds at tt, and 10 of 12 seeds at fast_hot missed 1.5 mV with the pair 7 to 60 mV from leaving saturation.
-     - Change A1 (reviewed, then resized): each side is six diode units and five cross-coupled units of nfet_01v8_lvt W 3 L 1, with no bleeds, so each diode carries 55 % of its branch at every corner. Tail 15 units (about 16 uA), trim bias sink nine times IB.
+     - Change A1 (reviewed, then resized): each side is eleven diode units and ten cross-coupled units of nfet_01v8_lvt W 1.4 L 0.35, with no bleeds, so each diode carries 52 % of its branch at every corner. Tail 24 units (about 24 uA), pair W 16 L 1 in two fingers a side, trim bias sink nine times IB. Change A3 (reviewed) keeps the trim array's bit lines off the outputs, so the gain of 4 and the settling are met together.
      - offset bench figures gain_reset, gain_fs, margin_reset_mv, margin_fs_mv and settling_wrong; rows offset_rounding (12 seeds at fast_hot) and offset_mismatch_cold (12 seeds at slow_cold); rows preamp_gain and preamp_settling
-     - partly fixed. In the CI run of this revision (offset bench, extracted): residual 0.51, 0.43 and 0.77 mV at tt, slow_cold and fast_hot, and at most 0.66, 0.75 and 1.21 mV over 12 seeds at each; pair margin at least 107 mV at the reset level and 358 mV at full scale over every corner and seed; gain within 0.92 to 1.11 of nominal on every seed. Gain 3.28, 3.64 and 2.96 against 4, and the settling test reads both decisions wrong on every run: both on the pending list. The 40-seed record (doc/offset_seeds.rst) has 3 of 40 seeds at fast_hot over 1.5 mV at full scale (1.59, 3.21 and 1.69 mV), with pre-trim offsets of -9.5, -19.0 and +6.6 mV, because the gain at the fast_hot reset level is about 10 % below that at full scale. Every seed at tt and slow_cold holds (worst 1.12 and 0.80 mV)
+     - partly fixed. On 2e534ee (offset bench, extracted, nominal): gain 5.11, 5.78 and 4.30 at tt, slow_cold and fast_hot, no wrong settling decision, pair margin at least 154 mV at the reset level and 404 mV at full scale. Over 40 seeds a corner (``make offset-seeds``, doc/offset_seeds.rst) the pair margin at the reset level is at least 116.7 mV, but the gain spans 2.72 to 10.84 at tt and 2.76 to 15.09 at slow_cold, not within a factor of 2 of nominal, 10 to 13 seeds a corner read settling decisions wrong, and 2 seeds at fast_hot leave 1.64 and 1.56 mV at full scale. All are on the pending list. Change A4 (poly resistor loads with sinks mirrored from IB) is under review and not built
    * - F2
      - blocks a row on yield
      - Trim units of 0.42 um x 1 um spread near 15 %, so the 31 to 32 step had a random part near 1.2 LSB, and 3 of 60 further seeds at tt missed 1.5 mV beside a major carry. The full-scale residual was never negative.
-     - Units of pfet_01v8 0.42 um x 16 um (1.9 % spread, 0.15 LSB rms at the 31 to 32 step). In the layout each bit line has an idle twin on its E node, so the loads see the same wiring at every code. The one-sided residual was traced to the rounding unit acting at about 0.2 LSB with the first-cut load.
+     - Units of pfet_01v8 0.42 um x 16 um (about 2 % spread, 0.15 LSB rms at the 31 to 32 step). The steering switches are PMOS cascodes (change A3), so each load sees one switch drain per bit at every code and no bit line's wiring. The one-sided residual was traced to the rounding unit acting at about 0.2 LSB with the first-cut load.
      - row trim_dnl of the trim array's configuration (12 seeds); ``make offset-seeds`` (40 seeds at each locked corner, recorded in doc/offset_seeds.rst)
      - fixed in the array: worst step 0.29 LSB from the mean over 12 seeds (``signoff run signoff/trim_dac.toml``). Over 40 seeds the worst residual is 1.12 mV at tt and 0.80 mV at slow_cold, while 3 of 40 seeds at fast_hot miss at full scale for the cause given under F1 (doc/offset_seeds.rst, ``make offset-seeds``)
    * - F3
      - degrades margin
      - Every bench fed the biases at full VDD from t = 0, so the comparator's bias was ready before the supply.
-     - The offset and channel benches ramp every bias and reference with the supply. cal_sar waits four clocks after reset release, so the first decision is at 0.75 us.
+     - The offset and channel benches ramp every bias and reference with the supply. cal_sar waits five clocks after reset release, so the first decision is at 0.85 us, and the offset bench also watches the bit-0 line of the trim array.
      - offset bench figure bias_spare_clocks; row cal_clocks
      - fixed: 1.29, 1.05 and 1.50 clocks between the last bias settling and the first decision at tt, slow_cold and fast_hot, CAL_DONE at 13.02 clocks (offset bench in the CI run, extracted)
    * - F4
@@ -182,3 +182,38 @@ The changes A1 (preamp load) and A2 (sampled CTIA bias) were reviewed before the
      - With its gate held, xm4's output conductance rises about eight times through its gate-drain capacitance.
      - Checked at the top of OUT's range.
      - inl and vref rows met at every corner and crossing (INL at most 0.54 %, shift at most 0.28 mV, extracted pixel): fixed
+
+Review of the change for the preamp's settling
+----------------------------------------------
+
+The drawn core still missed the preamp's gain and settling rows after A1, because the trim array's bit lines hung on the preamp's outputs through switches in triode. Change A3 makes each steering switch a PMOS cascode with its gate at 0 V when it conducts, and removes the idle twin lines. It was reviewed before it was built, by reading the specification, the plan and the amendment and working cases at the three corners with small decks of the kit's devices: operating points and DC sweeps, code changes with the kit's buffers and a clocked latch, power-up with the supply and IB ramping, and an off switch's leakage. The review ran no mismatch seeds, no offset bench with cal_sar, no crossings and no extracted array. The preamp sizes given with the amendment (tail 20 units, pair W 24 L 1.5, loads of W 2 L 0.5 at 9:8) were changed after it as sizing, for the reasons in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, status
+   * - A3-1
+     - degrades margin
+     - At fast_hot on the reset column, the 32 to 31 code change kicks the bit-0 line from 0.847 V to 0.786 V through the switch gates, and it recovers through the bit-0 switch alone (about 1.4 uS) with a time constant near 19 ns. 48 ns later 0.14 mV is left at the input (0.10 mV at tt, 0.04 mV at slow_cold), with the first array's line wiring.
+     - Each bit line now ends at its highest unit, so the lines of bits 0 and 1 are about half as long.
+     - offset rows at every corner and on every seed, whose last decisions follow changes of bits 0 and 1
+   * - A3-2
+     - minor
+     - Each bit line sits at its own switch's VSG, so bit 5's units get 0.437 V against bit 0's 0.603 V at slow_cold and carry 0.43 % less current. The 31 to 32 step is 0.924 LSB against 0.980 LSB with the NMOS switches.
+     - None needed. The error is about 0.06 mV, far below half an LSB.
+     - row trim_dnl: worst step 0.229 LSB from the mean over 12 seeds (``signoff run signoff/trim_dac.toml``, extracted array): met
+   * - A3-3
+     - minor
+     - At power-up each bit line charges from its own units only. At slow_cold the bit-0 line is within 5 mV at 637 ns, and the offset bench did not watch any bit line.
+     - The offset bench watches the bit-0 line too. Every code change kicks it, so its settling is judged against its mean at the first decision.
+     - offset bench figures settled_bit0_line_us and bias_spare_clocks
+   * - A3-4
+     - minor
+     - The amendment gave the unit current as 37 nA and bit 5's switch VSDsat as at most 0.07 V. They are 57, 68 and 56 nA at tt, slow_cold and fast_hot, and 0.16 to 0.17 V (with at least 0.63 V across the switch).
+     - Figures corrected in the trim array's comments.
+     - circuit/trim_dac.spice: fixed
