@@ -13,7 +13,9 @@ icmp vdd ib pwl(0 0 {tsupply} 1u)
 rcmp vdd ib 10meg
 
 * CLOCK
-vclk clk_s 0 pulse(0 {vdd} 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
+* The clock stays high from 1.9 us, with the latch in reset, for the common-mode step below.
+vclk clk_p 0 pulse(0 {vdd} 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
+bclk clk_s 0 v = time < 1.9u ? v(clk_p) : v(vsupply)
 rclk clk_s clk 500
 
 * COLUMN AND RAMP
@@ -42,10 +44,17 @@ xtrim outc outr itrim trim5 trim4 trim3 trim2 trim1 trim0 round vdd 0 trim_dac
 xldout dout 0 0 vdd vdd dout_load sky130_fd_sc_hd__inv_2
 xldoutb doutb 0 0 vdd vdd doutb_load sky130_fd_sc_hd__inv_1
 
+* COMMON-MODE STEP
+* 0.5 uA leaves each output at 2 us. The loads, the outputs and the resistors to CMG form a
+* feedback loop. The common mode dips and recovers, and its rebound past the final level, as a
+* share of the dip, shows the loop's phase margin (about 14 % for 53 degrees).
+icmc outc 0 pwl(0 0 2u 0 2.002u 0.5u)
+icmr outr 0 pwl(0 0 2u 0 2.002u 0.5u)
+
 .control
 set num_threads=1
-save v(dout) v(vdd)
-tran 1n 1.9u
+save v(dout) v(vdd) v(outc) v(outr)
+tran 1n 2.4u
 meas tran vdd_end find v(vdd) at=1.85u
 let vhalf = vdd_end/2
 meas tran dout10 find v(dout) at=1095n
@@ -58,6 +67,13 @@ meas tran dout17 find v(dout) at=1795n
 meas tran dout18 find v(dout) at=1895n
 let wrong = (dout10 lt vhalf) + (dout11 gt vhalf) + (dout12 lt vhalf) + (dout13 gt vhalf) + (dout15 lt vhalf) + (dout16 gt vhalf) + (dout17 lt vhalf) + (dout18 gt vhalf)
 print wrong
+let vcm = (v(outc) + v(outr))/2
+meas tran cm_final find vcm at=2.4u
+meas tran cm_lowest min vcm from=2u to=2.4u
+meas tran t_lowest min_at vcm from=2u to=2.4u
+meas tran cm_highest max vcm from=$&t_lowest to=2.4u
+let cm_rebound_pct = 100*(cm_highest - cm_final)/(cm_final - cm_lowest)
+print cm_rebound_pct
 .endc
 
 .end

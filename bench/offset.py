@@ -31,9 +31,11 @@ PRETRIM = ((120e-3, 120e-3, 11),)
 SPAN = ((12e-3, 72e-3, 10), (0.0, 120e-3, 12))
 
 # The bias counts as settled when the one-clock mean of each of these voltages stays within
-# BIAS_TOLERANCE of that mean at the last decision of the search.
+# BIAS_TOLERANCE of that mean at the last decision of the search. The common source follows the
+# column, which both inputs share during calibration and which can drift for a few clocks more at
+# slow_cold, so the pair's bias is taken as its source-gate voltage.
 BIAS_NODES = {"tail": "v(vdd)-v(xcmp.xcore.pb)", "trim": "v(vdd)-v(xcmp.itrim)", "mirror": "v(ib_cmp)",
-              "common_source": "v(xcmp.xcore.cs)"}
+              "pair": "v(xcmp.xcore.cs)-v(col)", "load_gate": "v(xcmp.xcore.cmg)"}
 
 # The bit-0 line charges from its single unit alone, so it settles last of the trim array's lines.
 # Every code change kicks it through the switch gates, so it is judged against its mean at the

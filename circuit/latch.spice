@@ -1,9 +1,9 @@
 .subckt latch INC INR CLK DOUT DOUTB VDD VSS
 
 * STRONGARM
-* It evaluates while CLK is low. The inputs sit near 0.55 V, so the pair is PMOS, and the side
+* It evaluates while CLK is low. The inputs sit at 0.42 to 0.55 V, so the pair is PMOS, and the side
 * whose input is lower (INC when the column is above the ramp) pulls its output SET high.
-xtail TS CLK VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clocked tail, strong for a fast start
+xtail TS CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clocked tail, weak, so that the pair's overdrive stays small and the later stages' mismatch counts little
 xm1 PC INC TS VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair, 4 um2 for 8 mV sigma, 2 mV at the preamp input
 xm2 PR INR TS VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair, 4 um2 for 8 mV sigma, 2 mV at the preamp input
 xm3 SET CLR PC VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross-coupled, LVT as its source starts low, 2 um2 for matching

@@ -1,4 +1,4 @@
-.subckt preamp COL RAMP CAL OUTC OUTR CS RIN PB ITRIM IB VDD VSS
+.subckt preamp COL RAMP CAL OUTC OUTR CS RIN PB CMG ITRIM IB VDD VSS
 
 * BIAS
 * IB is pushed in from VDD and terminated here. Every NMOS current is a count of one 1 um x 1 um
@@ -73,54 +73,75 @@ xdc CS CS CS CS sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=
 xdr CS CS CS CS sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ dummy, off, the size of a drawn pair finger
 
 * LOADS
-* Each output has eleven diode units and ten units of a cross-coupled pair, all alike and at the
-* same gate voltage, so the diode carries 52 % of its branch and gm_x/gm_d is 10/11 at every
-* corner. The differential load is gm_d - gm_x plus the output conductances, for a gain near 5.
-* The units' gates set the outputs' time constant against the pair's gm, so each unit is short
-* and small (0.49 um2), and W/L is 4 to keep the output common mode low enough for the pair's
-* margin at the fast_hot reset column.
-xlc1 OUTC OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ diode unit
-xlc2 OUTC OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xlc3 OUTC OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xlc4 OUTC OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xlc5 OUTC OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xlc6 OUTC OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xlc7 OUTC OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xlc8 OUTC OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xlc9 OUTC OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xlc10 OUTC OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xlc11 OUTC OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xxc1 OUTC OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ cross unit
-xxc2 OUTC OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xxc3 OUTC OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xxc4 OUTC OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xxc5 OUTC OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xxc6 OUTC OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xxc7 OUTC OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xxc8 OUTC OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xxc9 OUTC OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xxc10 OUTC OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xlr1 OUTR OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ diode unit
-xlr2 OUTR OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xlr3 OUTR OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xlr4 OUTR OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xlr5 OUTR OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xlr6 OUTR OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xlr7 OUTR OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xlr8 OUTR OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xlr9 OUTR OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xlr10 OUTR OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xlr11 OUTR OUTR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xxr1 OUTR OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ cross unit
-xxr2 OUTR OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xxr3 OUTR OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xxr4 OUTR OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xxr5 OUTR OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xxr6 OUTR OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xxr7 OUTR OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xxr8 OUTR OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xxr9 OUTR OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xxr10 OUTR OUTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+* Each output has 21 units whose gates sit on CMG, the midpoint of two equal poly resistors from
+* OUTC and OUTR. For the common mode each load is a diode through its resistor, so the outputs sit
+* at the loads' VGS and every unit carries its branch's whole current. For a differential signal
+* CMG does not move, so each output sees its resistor beside the output resistances, and the gain
+* is gm times that, with no positive feedback for mismatch to upset. The units are 2.8 um x 0.7 um,
+* the W/L of a low output common mode and twice the output resistance of a 0.35 um unit. Their
+* gates load CMG, not the outputs.
+xlc1 OUTC CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ load unit
+xlc2 OUTC CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xlc3 OUTC CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xlc4 OUTC CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xlc5 OUTC CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xlc6 OUTC CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xlc7 OUTC CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xlc8 OUTC CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xlc9 OUTC CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xlc10 OUTC CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xlc11 OUTC CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xlc12 OUTC CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xlc13 OUTC CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xlc14 OUTC CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xlc15 OUTC CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xlc16 OUTC CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xlc17 OUTC CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xlc18 OUTC CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xlc19 OUTC CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xlc20 OUTC CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xlc21 OUTC CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xlr1 OUTR CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ load unit
+xlr2 OUTR CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xlr3 OUTR CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xlr4 OUTR CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xlr5 OUTR CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xlr6 OUTR CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xlr7 OUTR CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xlr8 OUTR CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xlr9 OUTR CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xlr10 OUTR CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xlr11 OUTR CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xlr12 OUTR CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xlr13 OUTR CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xlr14 OUTR CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xlr15 OUTR CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xlr16 OUTR CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xlr17 OUTR CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xlr18 OUTR CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xlr19 OUTR CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xlr20 OUTR CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xlr21 OUTR CMG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18
+* Six segments of high_po a side, about 104 kOhm at tt, for a gain of 5 at fast_hot's reset level.
+* high_po keeps its temperature coefficient in ngspice, where xhigh_po loses it.
+xrc1 OUTC RC1 VSS sky130_fd_pr__res_high_po_0p35 l=15 $ 15 um segment
+xrc2 RC1 RC2 VSS sky130_fd_pr__res_high_po_0p35 l=15
+xrc3 RC2 RC3 VSS sky130_fd_pr__res_high_po_0p35 l=15
+xrc4 RC3 RC4 VSS sky130_fd_pr__res_high_po_0p35 l=15
+xrc5 RC4 RC5 VSS sky130_fd_pr__res_high_po_0p35 l=15
+xrc6 RC5 CMG VSS sky130_fd_pr__res_high_po_0p35 l=15
+xrr1 OUTR RR1 VSS sky130_fd_pr__res_high_po_0p35 l=15 $ 15 um segment
+xrr2 RR1 RR2 VSS sky130_fd_pr__res_high_po_0p35 l=15
+xrr3 RR2 RR3 VSS sky130_fd_pr__res_high_po_0p35 l=15
+xrr4 RR3 RR4 VSS sky130_fd_pr__res_high_po_0p35 l=15
+xrr5 RR4 RR5 VSS sky130_fd_pr__res_high_po_0p35 l=15
+xrr6 RR5 CMG VSS sky130_fd_pr__res_high_po_0p35 l=15
+
+* The loads, outputs and resistors close a common-mode loop through CMG with a loop gain near 36.
+* 30 fF across each chain puts a zero near its crossover, for about 80 degrees of phase margin
+* instead of 48 at fast_hot. The top plate is on the output.
+xcc OUTC CMG sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mf=1 $ 30 fF
+xcr OUTR CMG sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 mf=1 $ 30 fF
 
 * CAL SWITCH
 * The column levels lie below 0.7 V, where the NMOS side of each gate conducts.

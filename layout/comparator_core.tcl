@@ -6,7 +6,7 @@ box 0 0 0 0
 # DEVICES
 # Each group is one well (pv: n-well on VDD, pc: n-well on CS, n: substrate). A device is
 # name type w l left gate right, where left and right are the nets of its two diffusion strips.
-# A tap is "tap NET".
+# A tap is "tap NET". In the resistor group (r) a segment is name type w l bottom - top.
 set groups {
     n {
         {tap VSS}
@@ -62,27 +62,33 @@ set groups {
     }
     n {
         {tap VSS}
-        {xlc1 nfet_01v8_lvt 1.4 0.35 OUTC OUTC VSS} {xxc1 nfet_01v8_lvt 1.4 0.35 OUTC OUTR VSS} {xxr1 nfet_01v8_lvt 1.4 0.35 OUTR OUTC VSS}
-        {xlr1 nfet_01v8_lvt 1.4 0.35 OUTR OUTR VSS} {xlr2 nfet_01v8_lvt 1.4 0.35 OUTR OUTR VSS} {xxr2 nfet_01v8_lvt 1.4 0.35 OUTR OUTC VSS}
+        {xlc1 nfet_01v8_lvt 2.8 0.7 OUTC CMG VSS} {xlr1 nfet_01v8_lvt 2.8 0.7 VSS CMG OUTR} {xlr2 nfet_01v8_lvt 2.8 0.7 OUTR CMG VSS}
+        {xlc2 nfet_01v8_lvt 2.8 0.7 VSS CMG OUTC} {xlc3 nfet_01v8_lvt 2.8 0.7 OUTC CMG VSS} {xlr3 nfet_01v8_lvt 2.8 0.7 VSS CMG OUTR}
         {tap VSS}
-        {xxc2 nfet_01v8_lvt 1.4 0.35 OUTC OUTR VSS} {xlc2 nfet_01v8_lvt 1.4 0.35 OUTC OUTC VSS} {xlc3 nfet_01v8_lvt 1.4 0.35 OUTC OUTC VSS}
-        {xxc3 nfet_01v8_lvt 1.4 0.35 OUTC OUTR VSS} {xxr3 nfet_01v8_lvt 1.4 0.35 OUTR OUTC VSS} {xlr3 nfet_01v8_lvt 1.4 0.35 OUTR OUTR VSS}
+        {xlr4 nfet_01v8_lvt 2.8 0.7 OUTR CMG VSS} {xlc4 nfet_01v8_lvt 2.8 0.7 VSS CMG OUTC} {xlc5 nfet_01v8_lvt 2.8 0.7 OUTC CMG VSS}
+        {xlr5 nfet_01v8_lvt 2.8 0.7 VSS CMG OUTR} {xlr6 nfet_01v8_lvt 2.8 0.7 OUTR CMG VSS} {xlc6 nfet_01v8_lvt 2.8 0.7 VSS CMG OUTC}
         {tap VSS}
-        {xlr4 nfet_01v8_lvt 1.4 0.35 OUTR OUTR VSS} {xxr4 nfet_01v8_lvt 1.4 0.35 OUTR OUTC VSS} {xxc4 nfet_01v8_lvt 1.4 0.35 OUTC OUTR VSS}
-        {xlc4 nfet_01v8_lvt 1.4 0.35 OUTC OUTC VSS} {xlc5 nfet_01v8_lvt 1.4 0.35 OUTC OUTC VSS} {xxc5 nfet_01v8_lvt 1.4 0.35 OUTC OUTR VSS}
+        {xlc7 nfet_01v8_lvt 2.8 0.7 OUTC CMG VSS} {xlr7 nfet_01v8_lvt 2.8 0.7 VSS CMG OUTR} {xlr8 nfet_01v8_lvt 2.8 0.7 OUTR CMG VSS}
+        {xlc8 nfet_01v8_lvt 2.8 0.7 VSS CMG OUTC} {xlc9 nfet_01v8_lvt 2.8 0.7 OUTC CMG VSS} {xlr9 nfet_01v8_lvt 2.8 0.7 VSS CMG OUTR}
         {tap VSS}
-        {xxr5 nfet_01v8_lvt 1.4 0.35 OUTR OUTC VSS} {xlr5 nfet_01v8_lvt 1.4 0.35 OUTR OUTR VSS} {xlc6 nfet_01v8_lvt 1.4 0.35 OUTC OUTC VSS}
-        {xlr6 nfet_01v8_lvt 1.4 0.35 OUTR OUTR VSS} {xlr7 nfet_01v8_lvt 1.4 0.35 OUTR OUTR VSS} {xxr6 nfet_01v8_lvt 1.4 0.35 OUTR OUTC VSS}
+        {xlr10 nfet_01v8_lvt 2.8 0.7 OUTR CMG VSS} {xlc10 nfet_01v8_lvt 2.8 0.7 VSS CMG OUTC} {xlc11 nfet_01v8_lvt 2.8 0.7 OUTC CMG VSS}
+        {xlr11 nfet_01v8_lvt 2.8 0.7 VSS CMG OUTR} {xlr12 nfet_01v8_lvt 2.8 0.7 OUTR CMG VSS} {xlc12 nfet_01v8_lvt 2.8 0.7 VSS CMG OUTC}
         {tap VSS}
-        {xxc6 nfet_01v8_lvt 1.4 0.35 OUTC OUTR VSS} {xlc7 nfet_01v8_lvt 1.4 0.35 OUTC OUTC VSS} {xlc8 nfet_01v8_lvt 1.4 0.35 OUTC OUTC VSS}
-        {xxc7 nfet_01v8_lvt 1.4 0.35 OUTC OUTR VSS} {xxr7 nfet_01v8_lvt 1.4 0.35 OUTR OUTC VSS} {xlr8 nfet_01v8_lvt 1.4 0.35 OUTR OUTR VSS}
+        {xlc13 nfet_01v8_lvt 2.8 0.7 OUTC CMG VSS} {xlr13 nfet_01v8_lvt 2.8 0.7 VSS CMG OUTR} {xlr14 nfet_01v8_lvt 2.8 0.7 OUTR CMG VSS}
+        {xlc14 nfet_01v8_lvt 2.8 0.7 VSS CMG OUTC} {xlc15 nfet_01v8_lvt 2.8 0.7 OUTC CMG VSS} {xlr15 nfet_01v8_lvt 2.8 0.7 VSS CMG OUTR}
         {tap VSS}
-        {xlr9 nfet_01v8_lvt 1.4 0.35 OUTR OUTR VSS} {xxr8 nfet_01v8_lvt 1.4 0.35 OUTR OUTC VSS} {xxc8 nfet_01v8_lvt 1.4 0.35 OUTC OUTR VSS}
-        {xlc9 nfet_01v8_lvt 1.4 0.35 OUTC OUTC VSS} {xlc10 nfet_01v8_lvt 1.4 0.35 OUTC OUTC VSS} {xxc9 nfet_01v8_lvt 1.4 0.35 OUTC OUTR VSS}
+        {xlr16 nfet_01v8_lvt 2.8 0.7 OUTR CMG VSS} {xlc16 nfet_01v8_lvt 2.8 0.7 VSS CMG OUTC} {xlc17 nfet_01v8_lvt 2.8 0.7 OUTC CMG VSS}
+        {xlr17 nfet_01v8_lvt 2.8 0.7 VSS CMG OUTR} {xlr18 nfet_01v8_lvt 2.8 0.7 OUTR CMG VSS} {xlc18 nfet_01v8_lvt 2.8 0.7 VSS CMG OUTC}
         {tap VSS}
-        {xxr9 nfet_01v8_lvt 1.4 0.35 OUTR OUTC VSS} {xlr10 nfet_01v8_lvt 1.4 0.35 OUTR OUTR VSS} {xlr11 nfet_01v8_lvt 1.4 0.35 OUTR OUTR VSS}
-        {xxr10 nfet_01v8_lvt 1.4 0.35 OUTR OUTC VSS} {xxc10 nfet_01v8_lvt 1.4 0.35 OUTC OUTR VSS} {xlc11 nfet_01v8_lvt 1.4 0.35 OUTC OUTC VSS}
+        {xlc19 nfet_01v8_lvt 2.8 0.7 OUTC CMG VSS} {xlr19 nfet_01v8_lvt 2.8 0.7 VSS CMG OUTR} {xlr20 nfet_01v8_lvt 2.8 0.7 OUTR CMG VSS}
+        {xlc20 nfet_01v8_lvt 2.8 0.7 VSS CMG OUTC} {xlc21 nfet_01v8_lvt 2.8 0.7 OUTC CMG VSS} {xlr21 nfet_01v8_lvt 2.8 0.7 VSS CMG OUTR}
         {tap VSS}
+    }
+    r {
+        {xrc1 res_high_po_0p35 0.35 15 OUTC - RC1} {xrc2 res_high_po_0p35 0.35 15 RC2 - RC1} {xrc3 res_high_po_0p35 0.35 15 RC2 - RC3}
+        {xrc4 res_high_po_0p35 0.35 15 RC4 - RC3} {xrc5 res_high_po_0p35 0.35 15 RC4 - RC5} {xrc6 res_high_po_0p35 0.35 15 CMG - RC5}
+        {xrr1 res_high_po_0p35 0.35 15 OUTR - RR1} {xrr2 res_high_po_0p35 0.35 15 RR2 - RR1} {xrr3 res_high_po_0p35 0.35 15 RR2 - RR3}
+        {xrr4 res_high_po_0p35 0.35 15 RR4 - RR3} {xrr5 res_high_po_0p35 0.35 15 RR4 - RR5} {xrr6 res_high_po_0p35 0.35 15 CMG - RR5}
     }
     n {
         {tap VSS}
@@ -92,7 +98,7 @@ set groups {
     pv {
         {tap VDD}
         {xbs1p pfet_01v8_lvt 1 0.35 SETB SET VDD} {xm3 pfet_01v8_lvt 2 1 SET CLR PC}
-        {xm1 pfet_01v8_lvt 4 1 PC OUTC TS} {xtail pfet_01v8 4 0.15 VDD CLK TS}
+        {xm1 pfet_01v8_lvt 4 1 PC OUTC TS} {xtail pfet_01v8 1 1 VDD CLK TS}
         {xm2 pfet_01v8_lvt 4 1 TS OUTR PR} {xm4 pfet_01v8_lvt 2 1 PR SET CLR}
         {xbr1p pfet_01v8_lvt 1 0.35 VDD CLR CLRB}
         {tap VDD}
@@ -125,15 +131,16 @@ set groups {
 # OUTC and OUTR take the tracks nearest the row, with empty slots (-) between them, because
 # their capacitance sets the preamp's time constant and a coupling between them counts twice.
 set upper {OUTC - - - OUTR - VSS VDD PB CS IB ITRIM COL RIN CALB Q1 PC SET CLR PR Q2 RAMP TS SETB CLRB SETD CLRD DOUT DOUTB}
-set lower {OUTC - - - OUTR - COL RIN CS PB IB CAL CALB CLK SETB CLRB SETD CLRD DOUT SET CLR DOUTB}
+set lower {OUTC - - - OUTR - COL RIN CS PB IB CAL CALB CLK SETB CLRB SETD CLRD DOUT SET CLR DOUTB CMG}
 set ports {COL RAMP CLK CAL OUTC OUTR ITRIM IB DOUT DOUTB VDD VSS}
-set labels {CS RIN PB}
+set labels {CS RIN PB CMG}
 set gap 0.6
 set group_gap 1.6
 set pitch 0.6
+set resistor_pitch 1.2
 
 proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
+    box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
     paint $layer
 }
 
@@ -146,12 +153,39 @@ set terminals {}
 set x 0.0
 set ytop 0.0
 set ybot 0.0
+set joins {}
 foreach {well members} $groups {
     set x [expr {$x + $group_gap}]
     set left [expr {$x - $gap}]
     set lo 0.0
     set hi 0.0
     foreach member $members {
+        if {$well eq "r"} {
+            lassign $member name type w l net_bottom - net_top
+            set key $type/$w/$l
+            if {![dict exists $cells $key]} {
+                box 0 0 0 0
+                magic::gencell sky130::sky130_fd_pr__$type generated w $w l $l nx 1 guard 0
+                select cell generated
+                dict set cells $key [lindex [lindex [lindex [what -list] 2] 0] 1]
+                delete
+            }
+            set x [expr {$x + $resistor_pitch / 2.0}]
+            box ${x}um 0 ${x}um 0
+            getcell [dict get $cells $key] child 0 0
+            identify $name
+            dict set origin $name $x
+            set end [expr {$l / 2.0 + 1.0}]
+            foreach net [list $net_bottom $net_top] y [list -$end $end] {
+                if {$net in $lower} {
+                    lappend terminals [list $net lower $x [expr {$y - 0.9}]]
+                } else {
+                    dict lappend joins $net [list $x $y]
+                }
+            }
+            set x [expr {$x + $resistor_pitch / 2.0}]
+            continue
+        }
         if {[lindex $member 0] eq "tap"} {
             set x [expr {$x + 0.085}]
             set type [expr {$well eq "n" ? "psc" : "nsc"}]
@@ -197,9 +231,20 @@ foreach {well members} $groups {
         set ybot [expr {min($ybot, $pad)}]
         set x [expr {$x + $half + $gap}]
     }
-    if {$well ne "n"} {
+    if {$well in {pv pc}} {
         rect nwell $left $lo [expr {$x - $gap + 0.3}] $hi
     }
+}
+
+# SEGMENT JOINS
+# Neighbouring resistor segments join at their heads on metal 1, so each chain is one serpentine.
+foreach {net points} $joins {
+    if {[llength $points] != 2} {
+        error "resistor net $net has [llength $points] heads"
+    }
+    lassign [lindex $points 0] x1 y1
+    lassign [lindex $points 1] x2 y2
+    rect metal1 [expr {$x1 - 0.125}] [expr {$y1 - 0.3}] [expr {$x2 + 0.125}] [expr {$y1 + 0.3}]
 }
 
 # STUBS
@@ -218,10 +263,43 @@ foreach terminal $terminals {
         rect metal1 [expr {$tx - 0.13}] [expr {$ty - 0.2}] [expr {$tx + 0.13}] [expr {$y + 0.2}]
     } else {
         set y [expr {$lower_base - $pitch * $index}]
-        rect metal1 [expr {$tx - 0.13}] [expr {$y - 0.2}] [expr {$tx + 0.13}] [expr {$ty + 0.1}]
+        rect metal1 [expr {$tx - 0.13}] [expr {min($y - 0.2, $ty + 0.1)}] [expr {$tx + 0.13}] [expr {max($y + 0.2, $ty + 0.1)}]
     }
     rect via1 [expr {$tx - 0.13}] [expr {$y - 0.13}] [expr {$tx + 0.13}] [expr {$y + 0.13}]
     dict lappend extent $side/$net $tx
+}
+
+# BYPASS CAPACITORS
+# Each output's 30 fF to CMG lies under its own resistor chain, below the deepest gate track. The
+# bottom plate rises on metal 3 to the CMG track, and the top plate on metal 4 to the output's track.
+set deepest [expr {$lower_base - $pitch * ([llength $lower] - 1)}]
+set yc [expr {$deepest - 2.9}]
+set ycmg [expr {$lower_base - $pitch * [lsearch -exact $lower CMG]}]
+foreach {name net first second} {xcc OUTC xrc3 xrc4 xcr OUTR xrr3 xrr4} {
+    set xc [expr {([dict get $origin $first] + [dict get $origin $second]) / 2.0}]
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 generated w 3.7 l 3.7
+    select cell generated
+    set cell [lindex [what -list] 2 0 1]
+    delete
+    box ${xc}um ${yc}um ${xc}um ${yc}um
+    getcell $cell child 0 0
+    identify $name
+
+    set xb [expr {$xc + 1.5}]
+    rect metal3 [expr {$xb - 0.3}] [expr {$yc + 1.5}] [expr {$xb + 0.3}] [expr {$ycmg + 0.3}]
+    rect metal2 [expr {$xb - 0.14}] [expr {$ycmg - 0.19}] [expr {$xb + 0.14}] [expr {$ycmg + 0.19}]
+    rect via2 [expr {$xb - 0.14}] [expr {$ycmg - 0.14}] [expr {$xb + 0.14}] [expr {$ycmg + 0.14}]
+    dict lappend extent lower/CMG $xb
+
+    set xt [expr {$xc - 0.7}]
+    set yout [expr {$lower_base - $pitch * [lsearch -exact $lower $net]}]
+    rect metal4 [expr {$xt - 0.3}] $yc [expr {$xt + 0.3}] [expr {$yout + 0.3}]
+    rect metal3 [expr {$xt - 0.3}] [expr {$yout - 0.3}] [expr {$xt + 0.3}] [expr {$yout + 0.3}]
+    rect via3 [expr {$xt - 0.16}] [expr {$yout - 0.16}] [expr {$xt + 0.16}] [expr {$yout + 0.16}]
+    rect metal2 [expr {$xt - 0.14}] [expr {$yout - 0.19}] [expr {$xt + 0.14}] [expr {$yout + 0.19}]
+    rect via2 [expr {$xt - 0.14}] [expr {$yout - 0.14}] [expr {$xt + 0.14}] [expr {$yout + 0.14}]
+    dict lappend extent lower/$net $xt
 }
 
 # JOINS
