@@ -43,9 +43,9 @@ BIAS_NODES = {"tail": "v(vdd)-v(xcmp.xcore.pb)", "trim": "v(vdd)-v(xcmp.itrim)",
 LINE_NODES = {"bit0_line": "v(vdd)-v(xcmp.xtrim.d0)"}
 BIAS_TOLERANCE = 1e-3
 
-# The pair's saturation voltage is taken as 5 kT/q from node voltages, which extraction keeps. The
-# pair runs in moderate inversion (gm/Id 11 to 16 /V), where BSIM's own vdsat for it on the
-# schematic is 88, 118 and 149 mV at slow_cold, tt and fast_hot, against 100, 129 and 154 mV here.
+# The pair's saturation voltage is taken as 5 kT/q from node voltages, which extraction keeps. With
+# the 24-unit tail BSIM's own vdsat for the pair lies higher, about 60 mV higher at fast_hot's reset
+# level, so the margins printed here are upper figures.
 SATURATION_THERMALS = 5
 BOLTZMANN_OVER_Q = 8.617333e-5
 
@@ -202,6 +202,10 @@ class Comparator:
             wrong += self.decide(trip + small) != (small < 0)
         return wrong
 
+    def column(self):
+        """The column voltage now."""
+        return self.session.values(column="v(col)")["column"]
+
     def wait_until(self, clock):
         """Advance to just before the rising edge of the given clock."""
         while self.clock < clock:
@@ -325,9 +329,11 @@ def main():
         figures |= {f"settled_{name}_us": 1e6 * value for name, value in settled.items()}
 
         # RESET LEVEL, CODE FOUND
+        # The gain and settling tests take the column as it is when they start, because on some seeds
+        # the drawn pixel's reset level still moves by millivolts after calibration.
         residual_reset = comparator.offset(column_reset, RESIDUAL)
-        gain_reset, margin_reset = comparator.gain(column_reset, residual_reset)
-        settling_wrong = comparator.settling(column_reset + residual_reset)
+        gain_reset, margin_reset = comparator.gain(comparator.column(), residual_reset)
+        settling_wrong = comparator.settling(comparator.column() + residual_reset)
 
         # RESET LEVEL, FORCED CODES
         comparator.code(32)
@@ -342,7 +348,7 @@ def main():
         # FULL-SCALE LEVEL, CODE FOUND
         column_full = frame(session, comparator)
         residual_full = comparator.offset(column_full, RESIDUAL)
-        gain_full, margin_full = comparator.gain(column_full, residual_full)
+        gain_full, margin_full = comparator.gain(comparator.column(), residual_full)
 
         # ENDS OF THE COLUMN RANGE
         margins_ends = [column_end(session, comparator, level) for level in COLUMN_ENDS]
