@@ -32,7 +32,7 @@ Each block's shortest bench was run once at the four crossings that the specific
      - 85 C
      - high
 
-The run was ``make crossings JOBS=3`` on the circuits and benches of the revision that CI ran green (ae9c329), 2026-12-22, with the pixel, the comparator core and the trim array extracted (capacitance only) and the CTIA and buffer benches on their schematics. The noise bench runs at 85 C at every corner, as its row does. After change A3 and the preamp's resizing (2e534ee), the offset and channel benches were run again at the four crossings (``signoff sim crossings/teapix_crossings.toml offset channel --corner ss_cold_1v9,ff_hot_1v7,ss_cold_1v7_low_rc,ff_hot_1v9_high_rc --samples 0 -j 4``), and their rows below are from that run. The pixel's rows are from the first run, because the pixel did not change. The figures were read from each run's log.
+The run was ``make crossings JOBS=3`` on the circuits and benches of the revision that CI ran green (ae9c329), 2026-12-22, with the pixel, the comparator core and the trim array extracted (capacitance only) and the CTIA and buffer benches on their schematics. The noise bench runs at 85 C at every corner, as its row does. After change A4 (aaa7722), the offset and channel benches were run again at the four crossings (``signoff sim crossings/teapix_crossings.toml offset channel --corner ss_cold_1v9,ff_hot_1v7,ss_cold_1v7_low_rc,ff_hot_1v9_high_rc --samples 0 -j 8``), and their rows below are from that run. The pixel's rows are from the first run, because the pixel did not change. The figures were read from each run's log.
 
 Results
 -------
@@ -88,40 +88,40 @@ Every bench ran and every row holds at every crossing.
      - 109.4
      - 122.5
    * - offset after calibration, mV (at most 1.5)
-     - 0.01
-     - 0.67
+     - 0.19
+     - 0.16
+     - 0.20
      - 0.14
-     - 0.61
    * - calibration, clocks (at most 16)
      - 14.02
      - 14.02
      - 14.02
      - 14.02
    * - bias settled before the first decision, clocks (at least 1)
-     - 2.08
+     - 2.07
      - 2.29
      - 1.92
      - 2.40
    * - trim span, mV (at least 25)
-     - 29.4
-     - 33.4
      - 29.2
-     - 33.9
+     - 32.8
+     - 29.1
+     - 33.3
    * - pair margin at the reset level, mV (at least 100)
-     - 276
-     - 147
-     - 270
-     - 154
+     - 323
+     - 178
+     - 317
+     - 185
    * - preamp gain at the reset level (at least 4)
-     - 5.74
-     - 4.30
-     - 5.78
-     - 4.30
+     - 8.67
+     - 5.44
+     - 7.24
+     - 6.39
    * - preamp gain at full scale
-     - 5.93
-     - 5.35
-     - 6.00
-     - 5.23
+     - 8.91
+     - 6.44
+     - 7.42
+     - 7.60
    * - settling test, decisions wrong of 2 (0)
      - 0
      - 0
@@ -133,9 +133,9 @@ Every bench ran and every row holds at every crossing.
      - 1
      - 1
    * - channel power, uW
-     - 111.9
-     - 101.0
-     - 94.6
-     - 118.8
+     - 111.6
+     - 101.4
+     - 94.4
+     - 119.1
 
-``make crossings`` exits with an error because signoff judges the power row at every crossing, where it reports 111.9 and 118.8 uW at 1.9 V as missed. The power row applies at tt alone, where the channel takes 105.8 uW.
+``make crossings`` exits with an error because signoff judges the power row at every crossing, where it reports 111.6 and 119.1 uW at 1.9 V as missed. The power row applies at tt alone, where the channel takes 105.7 uW. The pair margins are taken with 5 kT/q as the pair's saturation voltage, so they are upper figures (see the offset bench).

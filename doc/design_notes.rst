@@ -234,3 +234,34 @@ The rows preamp_gain (at least 4 at the reset column) and preamp_settling (no wr
 - Third, change A3 with the preamp resized (tail 24 units, pair W 16 L 1 in two fingers a side, 11 diode and 10 cross units of W 1.4 L 0.35, outputs' wiring cut): gain 5.11, 5.78 and 4.30, no wrong decision at any corner, pair margin at least 154 mV at the reset column (``signoff sim signoff/teapix.toml offset --corner CORNER --samples 0`` on 2e534ee, extracted). Both rows are met.
 
 The larger tail raises the channel's power at tt from 87.4 to 105.8 uW against 110 uW (channel bench, extracted, nominal), and the trim span falls from 41.1 to 29.1 mV against 25 mV, because the pair's gm rose.
+
+Gain spread of the diode and cross-coupled load
+-----------------------------------------------
+
+Over 40 seeds a corner the load of eleven diode and ten cross-coupled units a side gave a preamp gain of 2.72 to 10.84 at tt, 2.76 to 15.09 at slow_cold and 2.59 to 7.64 at fast_hot (``make offset-seeds`` on 2e534ee, extracted), and 10 to 13 seeds a corner read a settling decision wrong. Its differential conductance is gm_d - gm_x, about a tenth of either term, so a unit mismatch of a few percent moves the gain by tens of percent and sets a hysteresis on some seeds. Change A4 (reviewed, see the design review) puts the gates of every load unit on CMG, the midpoint of two chains of six res_high_po_0p35 segments (l 15 um, about 104 kOhm a side at tt) from OUTC and OUTR. For the common mode the loads are diodes through the resistors, so the outputs sit at the loads' VGS and every unit carries its branch's whole current. For a differential signal CMG stays put and the gain is gm times the resistor beside the output resistances, with no positive feedback. The units became W 2.8 L 0.7 (21 a side), which keeps the W/L and so the output common mode, doubles their output resistance, and hangs their gates on CMG instead of the outputs.
+
+In a scratch copy of the offset bench with the schematic core (nominal), four segments a side and the old W 1.4 L 0.35 units gave a gain of 3.97 at the fast_hot reset column, six segments 4.92 with 156 mV of pair margin, and six segments with the W 2.8 L 0.7 units 5.60 with 188 mV. On the drawn core the gain is 7.03, 8.48 and 5.56 at the reset column and 7.53, 8.70 and 6.57 at full scale at tt, slow_cold and fast_hot, with 249, 316 and 185 mV of pair margin and no wrong settling decision (``signoff sim signoff/teapix.toml offset channel --corner tt,slow_cold,fast_hot --samples 0`` on aaa7722, extracted). The trim span is 29.1 mV, and the channel takes 105.7 uW at tt.
+
+Latch offset at fast_hot from its strong tail
+---------------------------------------------
+
+With the A4 load and the first latch, 3 of 5 seeds at fast_hot left 2.1 to 3.2 mV at full scale with less than 0.35 mV at the reset level, and their pre-trim offsets were -12 to -19 mV, against -2.5 to +4.2 mV for the same seeds at slow_cold (scratch copy of the offset bench, schematic core). The shift from the reset level to full scale was about -15 % of the pre-trim offset on every seed. A fixed 10 mV in series with the pair moved it by +1.7 % and a fixed 2 uA into one output by -0.3 %, while 20 mV in series with the latch's input moved it by -17 %, which is the ratio of the preamp's gains at the two levels (5.6 and 6.6). Swapping the latch's inputs and outputs on seeds 1 and 2 changed their pre-trim offsets from -19.1 to +10.9 mV and from -12.3 to +15.7 mV, so about 15 mV at the input, some 80 mV at the latch, came from the latch. Its clocked tail (pfet_01v8 W 4 L 0.15) let the input pair's source rise close to VDD, so at the 0.42 V input common mode of fast_hot the pair ran at a large overdrive, and the cross-coupled devices' mismatch counted at the input in that ratio. The tail is now W 1 L 1, which limits the current and the pair's overdrive. Seeds 1 and 2 then gave -5.4 and +3.2 mV before trim and at most 0.57 mV after it. A tail of W 0.42 L 2 gave about the same. The core bench still makes no wrong decision at the three corners (``signoff run signoff/comparator_core.toml`` on aaa7722, extracted).
+
+This is also the cause behind the earlier entry on the full-scale residual at fast_hot over 40 seeds, which the gain spread of the old load made worse.
+
+Common source settling with the column
+--------------------------------------
+
+With the A4 load, 2 of 12 seeds at slow_cold gave bias_spare_clocks of -3.8 and -2.1, because the common source settled at 1.23 and 1.06 us. In a scratch copy of the offset bench the column itself settled at 1.23 and 1.06 us on those seeds, and the common source less the column, the pair's source-gate voltage, at 0.72 and 0.60 us. While CAL is high both preamp inputs are on the column, so its slow drift at slow_cold is common to the pair and not a bias of the comparator. The offset bench now watches the pair's source-gate voltage, and CMG as well.
+
+Common-mode loop of the resistor load
+-------------------------------------
+
+The A4 load closes a loop from the loads through the outputs and the resistors back to CMG, with a gain near 36. The review of A4 measured 48 degrees of phase margin at fast_hot on its own deck, and 40.5 degrees with 100 fF of wiring a side (finding A4-2). A 30 fF cap_mim_m3_1 now lies across each resistor chain, which puts a zero near the crossover. The core bench steps 0.5 uA out of each output with the latch held in reset and prints the rebound of the common mode past its final level, as a share of its dip. On the drawn core it is 0.06 % at fast_hot and 0 at tt and slow_cold, against 13.5 % at fast_hot without the capacitors (core bench, extracted, on aaa7722 and on a scratch copy without them), which for a second-order loop is about 53 degrees. The capacitors sit under the resistor chains below the gate tracks.
+
+Column still falling during calibration on one slow_cold seed
+-------------------------------------------------------------
+
+Over 40 seeds a corner every comparator bias settles at least 1.36 clocks before the first decision, except on seed 38 at slow_cold, where the pair's source-gate voltage settles only 0.67 clocks after it (``make offset-seeds``, extracted). A copy of that run with the pixel's nodes watched (the same header, netlist and ngspice settings as signoff's run, one-clock means) shows the cause in the pixel. After the supply ramp X stands at 0.90 V instead of the clamp level VCL of 0.72 V and falls back with a time constant near 0.5 us, against about 0.05 us on the nominal circuit, so the column falls from 0.31 V at 0.4 us to 0.17 V at 1.4 us while cal_sar searches. Both preamp inputs sit on the column during calibration, so the code is still right (0.31 mV left at the reset level), but the pair's drain voltage falls with the column and its source-gate voltage creeps by about 2 mV. The clamp SH1 is a minimum nfet_01v8 with its source at VCL, so at slow_cold, with body effect and this seed's threshold, it is left with little overdrive. The same slow clamp would leave part of a frame's swing on X at the next integration on that seed. That frame-to-frame error was not measured. The clamp is not changed in this revision, and the seed stays on the pending list.
+
+Before this was found the offset bench took its gain and settling tests about the column level of the end of calibration. On seed 38 at slow_cold the column had fallen 11 mV by the settling test, so one decision read wrong and the gain read 9.17 against 8.60. The bench now takes both tests about the column as it is when each starts.

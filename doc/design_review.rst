@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification and the locked rows before design work, by reading only. Each finding below gave a change to the plan, and each change has a bench figure that shows it. A second review of the plan added case S1. Status is what the benches of this revision show, and names the run. The review of the first cut (F1 to F6), the review of the changes made for it (A1 and A2) and the review of the later change to the trim array (A3) follow.
+The plan was reviewed against the specification and the locked rows before design work, by reading only. Each finding below gave a change to the plan, and each change has a bench figure that shows it. A second review of the plan added case S1. Status is what the benches of this revision show, and names the run. The review of the first cut (F1 to F6), the review of the changes made for it (A1 and A2), the review of the later change to the trim array (A3) and the review of the change to the preamp's load (A4) follow.
 
 .. list-table::
    :header-rows: 1
@@ -104,21 +104,21 @@ The first transistor cut was reviewed after it landed, against the specification
    * - F1
      - blocks rows
      - Each preamp diode kept only the difference of tail plus trim less the bleeds (about 0.8 uA of 6.6 uA a side at tt), so mirror mismatch moved the gain from 2.8 to 18.1 over 36 seeds at tt, and 10 of 12 seeds at fast_hot missed 1.5 mV with the pair 7 to 60 mV from leaving saturation.
-     - Change A1 (reviewed, then resized): each side is eleven diode units and ten cross-coupled units of nfet_01v8_lvt W 1.4 L 0.35, with no bleeds, so each diode carries 52 % of its branch at every corner. Tail 24 units (about 24 uA), pair W 16 L 1 in two fingers a side, trim bias sink nine times IB. Change A3 (reviewed) keeps the trim array's bit lines off the outputs, so the gain of 4 and the settling are met together.
+     - Change A1 (reviewed, then resized) gave each side diode units that carry 52 % of the branch, with cross-coupled units for gain, but its gain still spread from seed to seed. Change A4 (reviewed) replaces it: each side is 21 units of nfet_01v8_lvt W 2.8 L 0.7 with their gates on CMG, the midpoint of two chains of six res_high_po_0p35 segments from the outputs, bypassed by 30 fF each. Every unit is a diode for the common mode and carries its whole branch, and the gain is set by the resistors. Tail 24 units (about 24 uA), pair W 16 L 1 in two fingers a side, trim bias sink nine times IB. Change A3 (reviewed) keeps the trim array's bit lines off the outputs. The latch's clocked tail was weakened (design notes), which removed most of the latch's offset at fast_hot.
      - offset bench figures gain_reset, gain_fs, margin_reset_mv, margin_fs_mv and settling_wrong; rows offset_rounding (12 seeds at fast_hot) and offset_mismatch_cold (12 seeds at slow_cold); rows preamp_gain and preamp_settling
-     - partly fixed. On 2e534ee (offset bench, extracted, nominal): gain 5.11, 5.78 and 4.30 at tt, slow_cold and fast_hot, no wrong settling decision, pair margin at least 154 mV at the reset level and 404 mV at full scale. Over 40 seeds a corner (``make offset-seeds``, doc/offset_seeds.rst) the pair margin at the reset level is at least 116.7 mV, but the gain spans 2.72 to 10.84 at tt and 2.76 to 15.09 at slow_cold, not within a factor of 2 of nominal, 10 to 13 seeds a corner read settling decisions wrong, and 2 seeds at fast_hot leave 1.64 and 1.56 mV at full scale. All are on the pending list. Change A4 (poly resistor loads with sinks mirrored from IB) is under review and not built
+     - fixed. On aaa7722 (offset bench, extracted, nominal): gain 7.03, 8.48 and 5.56 at tt, slow_cold and fast_hot, no wrong settling decision, pair margin 249, 316 and 185 mV at the reset level and at least 436 mV at full scale (5 kT/q as vdsat, an upper figure; the review of A4 found at least 116 mV with BSIM's vdsat on 12 seeds at fast_hot). Over 40 seeds a corner (``make offset-seeds``, doc/offset_seeds.rst) the gain stays within 0.92 to 1.07 of nominal, every residual is at most 0.91 mV, and no seed reads a settling decision wrong. The rows offset_rounding and offset_mismatch_cold hold on their 12 seeds
    * - F2
      - blocks a row on yield
      - Trim units of 0.42 um x 1 um spread near 15 %, so the 31 to 32 step had a random part near 1.2 LSB, and 3 of 60 further seeds at tt missed 1.5 mV beside a major carry. The full-scale residual was never negative.
      - Units of pfet_01v8 0.42 um x 16 um (about 2 % spread, 0.15 LSB rms at the 31 to 32 step). The steering switches are PMOS cascodes (change A3), so each load sees one switch drain per bit at every code and no bit line's wiring. The one-sided residual was traced to the rounding unit acting at about 0.2 LSB with the first-cut load.
      - row trim_dnl of the trim array's configuration (12 seeds); ``make offset-seeds`` (40 seeds at each locked corner, recorded in doc/offset_seeds.rst)
-     - fixed in the array: worst step 0.29 LSB from the mean over 12 seeds (``signoff run signoff/trim_dac.toml``). Over 40 seeds the worst residual is 1.12 mV at tt and 0.80 mV at slow_cold, while 3 of 40 seeds at fast_hot miss at full scale for the cause given under F1 (doc/offset_seeds.rst, ``make offset-seeds``)
+     - fixed: worst step 0.29 LSB from the mean over 12 seeds (``signoff run signoff/trim_dac.toml``). Over 40 seeds a corner with the A4 load the worst residual is 0.59 mV at tt, 0.52 mV at slow_cold and 0.91 mV at fast_hot, and no seed misses (doc/offset_seeds.rst, ``make offset-seeds``). The trim span over the same seeds is at least 25.2 mV at tt, 24.4 mV at slow_cold (seed 34, LSB 0.79 mV) and 29.0 mV at fast_hot, against 29.1 to 33.4 mV at the nominal corners, where the trim_span row judges it
    * - F3
      - degrades margin
      - Every bench fed the biases at full VDD from t = 0, so the comparator's bias was ready before the supply.
      - The offset and channel benches ramp every bias and reference with the supply. cal_sar waits five clocks after reset release, so the first decision is at 0.85 us, and the offset bench also watches the bit-0 line of the trim array.
      - offset bench figure bias_spare_clocks; row cal_clocks
-     - fixed: 1.29, 1.05 and 1.50 clocks between the last bias settling and the first decision at tt, slow_cold and fast_hot, CAL_DONE at 13.02 clocks (offset bench in the CI run, extracted)
+     - fixed at nominal: 2.18, 1.92 and 2.40 clocks between the last bias settling and the first decision at tt, slow_cold and fast_hot, CAL_DONE at 14.02 clocks (offset bench on aaa7722, extracted). The bench now watches the pair's source-gate voltage and CMG. Over 40 seeds a corner every seed keeps at least 1.36 clocks except seed 38 at slow_cold (-0.67 clocks), where the pixel's clamp on X settles slowly after power-up and the column falls 130 mV during calibration (design notes). That seed is on the pending list
    * - F4
      - degrades margin
      - C2 lost 30 to 40 mV when RSEL closed, the column kept 29 mV to its window at slow_cold and 2.3 mV at ff, 85 C, 1.7 V.
@@ -136,7 +136,7 @@ The first transistor cut was reviewed after it landed, against the specification
      - Only the inl bench had run at the crossings.
      - crossings/teapix_crossings.toml adds the four crossings outside signoff/, and ``make crossings`` runs every block's shortest bench there.
      - doc/crossings.rst
-     - done: every block's shortest bench ran once at the four crossings on the drawn blocks and every row holds there (least column margin 56.0 mV, INL at most 0.54 %, noise at most 0.49 mV and 126 e-, offset at most 0.77 mV, channel ok = 1). The project's rows preamp_gain and preamp_settling miss there as at the locked corners. Recorded in doc/crossings.rst (``make crossings``)
+     - done: every block's shortest bench ran once at the four crossings on the drawn blocks and every row holds there (least column margin 56.0 mV, INL at most 0.54 %, noise at most 0.49 mV and 126 e-, offset at most 0.77 mV, channel ok = 1). After change A4 the offset and channel benches were run again at the four crossings: offset at most 0.20 mV, gain at least 5.44, no wrong settling decision, channel ok = 1. Recorded in doc/crossings.rst (``make crossings`` and ``signoff sim crossings/teapix_crossings.toml offset channel`` on aaa7722)
 
 Review of the changes for F1 and F5
 -----------------------------------
@@ -217,3 +217,33 @@ The drawn core still missed the preamp's gain and settling rows after A1, becaus
      - The amendment gave the unit current as 37 nA and bit 5's switch VSDsat as at most 0.07 V. They are 57, 68 and 56 nA at tt, slow_cold and fast_hot, and 0.16 to 0.17 V (with at least 0.63 V across the switch).
      - Figures corrected in the trim array's comments.
      - circuit/trim_dac.spice: fixed
+
+Review of the change for the preamp's gain spread
+-------------------------------------------------
+
+Over 40 seeds a corner the load of A1 left the preamp's gain far from nominal on some seeds (F1). Change A4 takes the gates of every load unit from CMG, the midpoint of two res_high_po_0p35 chains from the outputs, so that each unit is a diode for the common mode and the gain is set by the resistors. It was reviewed before it was built, by reading the specification, the plan and the amendment, and working cases at the three corners with small decks of the kit's devices built from them: operating points and AC at the reset and full-scale levels, 12 mismatch seeds a corner with the search emulated by operating points, trim steps 50 ns before a decision, power-up with the supply and IB ramping, latch kickback, the resistor model against temperature and voltage, .noise, and a loop break at CMG. The review found no case that breaks a limit. It ran no extracted layout, no full latch, no cal_sar and no crossings. The latch's tail was resized after the review, for the reason in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, status
+   * - A4-1
+     - note
+     - res_high_po_0p35 makes no noise in .noise, because its resistances are expressions of its own voltage. At fast_hot the preamp's input-referred noise read 283 uV rms with the kit's segments and 293 uV with ideal ones.
+     - None in this revision. No bench runs the comparator in .noise. A noise estimate of the comparator must stand an ideal resistor of the corner's value in for each chain and say so.
+     - open as a note. The channel's read-noise estimate (noise bench) holds the pixel and the column only
+   * - A4-2
+     - note
+     - The loads, the outputs and the resistors form a common-mode loop through CMG (loop gain 36). Its phase margin was 48.3 degrees at fast_hot on the review's deck, and 40.5 degrees with 100 fF of wiring a side.
+     - A 30 fF cap_mim_m3_1 across each resistor chain (about 80 degrees on the review's deck).
+     - core bench figure cm_rebound_pct: 0.06 % at fast_hot and 0 at tt and slow_cold on the drawn core, against 13.5 % without the capacitors (``signoff run signoff/comparator_core.toml`` on aaa7722, extracted): fixed
+   * - A4-3
+     - note
+     - The review's pair margin at the fast_hot reset level (127 mV, with BSIM's vdsat of the pair finger) is 61 mV below the amendment's (188 mV, with 5 kT/q from node voltages, as the offset bench takes it). With the 24-unit tail the pair's vdsat lies well above 5 kT/q.
+     - The offset bench's comment now says that its margins are upper figures. Against BSIM's vdsat the review's deck keeps 127 mV at fast_hot nominal and 116 mV on the worst of its 12 seeds, above the 100 mV that F1 asks.
+     - the review's decks (margin at the trip point, 12 seeds a corner); offset bench figure margin_reset_mv as an upper figure: open as a note on the bench's definition

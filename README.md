@@ -15,7 +15,7 @@ teapix is one readout channel of a short-wave infrared focal plane on SKY130 (sk
 
 ## Results
 
-The pixel, the comparator core (preamp with its CAL switch, and the latch) and the trim array are drawn in Magic, and every bench that uses them simulates their extracted netlists (capacitance only). The column source and the logic interface cells stay schematic, with estimated wire loads. Every figure below is the worst over the locked corners (tt, slow_cold, fast_hot). The comparator's calibration, power and preamp rows are from the offset and channel benches run on 2e534ee (change A3 and the resized preamp), nominal, and the others from the `signoff run` that `make test` made on a clean clone of ae9c329, whose circuits and benches this revision keeps (CI, 23 min 39 s on 8 cores). signoff's own table calls these rows met on the schematic, because the column source and the logic interface cells in the same benches are still schematic. The noise figure is an estimate from .noise plus the sampled kT/C terms, not a transient measurement. The real-number model does not exist yet.
+The pixel, the comparator core (preamp with its CAL switch, and the latch) and the trim array are drawn in Magic, and every bench that uses them simulates their extracted netlists (capacitance only). The column source and the logic interface cells stay schematic, with estimated wire loads. Every figure below is the worst over the locked corners (tt, slow_cold, fast_hot). The comparator's rows are from the offset and channel benches run on aaa7722 (change A4, the preamp's resistor-sensed load, with the weaker latch tail), nominal, and from the 40-seed runs of the offset bench (`make offset-seeds`, doc/offset_seeds.rst; tt and fast_hot on aaa7722, slow_cold on fa0c659, whose bench takes the gain and settling tests about the column as it is when they start), whose seeds 1 to 12 are the seeds of the mismatch rows. The pixel's rows are from the `signoff run` that `make test` made on a clean clone of ae9c329, whose pixel and pixel benches this revision keeps. signoff's own table calls these rows met on the schematic, because the column source and the logic interface cells in the same benches are still schematic. The noise figure is an estimate from .noise plus the sampled kT/C terms, not a transient measurement. The real-number model does not exist yet.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
@@ -25,23 +25,25 @@ The pixel, the comparator core (preamp with its CAL switch, and the latch) and t
 | stretch: dark read noise | at most 0.6 mV rms | 0.49 mV | fast_hot | met (stretch) |
 | CTIA phase margin while integrating | at least 55 deg | 87.4 deg | slow_cold | met (schematic CTIA) |
 | CDS buffer phase margin | at least 55 deg | 79.6 deg | fast_hot | met (schematic buffer) |
-| offset after calibration, reset and full-scale levels | at most 1.5 mV | 0.77 mV | fast_hot | met (extracted) |
-| the same, 12 mismatch seeds at tt | at most 1.5 mV | 0.66 mV | tt, seed 8 | met (extracted) |
-| the same, 12 seeds at fast_hot (the project's own row) | at most 1.5 mV | 1.21 mV | fast_hot, seed 1 | met (extracted) |
-| the same, 12 seeds at slow_cold (the project's own row) | at most 1.5 mV | 0.75 mV | slow_cold, seed 2 | met (extracted) |
-| stretch: pre-trim offset sigma, 12 seeds at tt | at most 5 mV | 6.06 mV | tt | missed (stretch) |
-| trim span from mid-code | at least 25 mV | 41.1 mV | tt | met (extracted) |
-| calibration time from power-up | at most 16 clocks | 14.02 clocks | every corner | met (extracted, with cal_sar; offset bench on 2e534ee) |
+| offset after calibration, reset and full-scale levels | at most 1.5 mV | 0.28 mV | fast_hot | met (extracted) |
+| the same, 12 mismatch seeds at tt | at most 1.5 mV | 0.45 mV | tt, seed 12 | met (extracted) |
+| the same, 12 seeds at fast_hot (the project's own row) | at most 1.5 mV | 0.73 mV | fast_hot, seed 7 | met (extracted) |
+| the same, 12 seeds at slow_cold (the project's own row) | at most 1.5 mV | 0.49 mV | slow_cold, seed 10 | met (extracted) |
+| stretch: pre-trim offset sigma, 12 seeds at tt | at most 5 mV | 5.36 mV | tt | missed (stretch) |
+| trim span from mid-code | at least 25 mV | 29.1 mV | slow_cold | met (extracted) |
+| calibration time from power-up | at most 16 clocks | 14.02 clocks | every corner | met (extracted, with cal_sar) |
 | whole channel works, tt and every corner | 1 | 1 | every corner | met (extracted, with cal_sar) |
-| power per channel at tt after calibration | at most 110 uW | 105.8 uW | tt | met (extracted, channel bench on 2e534ee; the logic's own power is not simulated in d_cosim) |
-| preamp gain at the reset level (the project's own row) | at least 4 | 4.30 | fast_hot | met (extracted, offset bench on 2e534ee, nominal); over 40 seeds 2.59 to 15.09, not within a factor of 2 of nominal, on the pending list |
-| preamp settling before a decision (the project's own row) | 0 wrong | 0 | every corner | met (extracted, offset bench on 2e534ee, nominal); 13 of 40 seeds at tt read 1 or 2 wrong, on the pending list |
+| power per channel at tt after calibration | at most 110 uW | 105.7 uW | tt | met (extracted; the logic's own power is not simulated in d_cosim) |
+| preamp gain at the reset level (the project's own row) | at least 4 | 5.56 | fast_hot | met (extracted); over 40 seeds a corner within 0.92 to 1.07 of nominal |
+| preamp settling before a decision (the project's own row) | 0 wrong | 0 | every corner | met (extracted); 0 wrong on every one of the 40 seeds a corner |
 | model against transistors | at most 4 mV | none | | not built yet, on the pending list |
 | logic bench, reset test, routing and slack | 0 failures, 0 unknowns, 0 violations, slack at least 0 | none | | not built yet, on the pending list |
 
-The drawn blocks pass DRC (KLayout and Magic) and LVS in their own configurations, each with one row on the block alone. Their areas are reported, not gated: the pixel 1465.5 um2 (about 53 um x 27.6 um, against the 15 um x 15 um aim), the comparator core 12341 um2 and the trim array 4194.2 um2 (``signoff run`` of each block's configuration on 2e534ee). The 40-seed runs of the offset bench are recorded in doc/offset_seeds.rst, and the crossings in doc/crossings.rst.
+The drawn blocks pass DRC (KLayout and Magic) and LVS in their own configurations, each with one row on the block alone. Their areas are reported, not gated: the pixel 1465.5 um2 (about 53 um x 27.6 um, against the 15 um x 15 um aim), the comparator core 15426 um2 (``signoff run signoff/comparator_core.toml`` on aaa7722) and the trim array 4194.2 um2 (on 2e534ee). The 40-seed runs of the offset bench are recorded in doc/offset_seeds.rst, and the crossings in doc/crossings.rst.
 
 The drawn pixel has two couplings that its next layout revision must remove, although no row is missed because of them. RST couples to IN by 0.96 fF, which lifts OUT's starting level by about 150 mV (0.54 to 0.59 V against about 0.42 V on the schematic). HOLD couples to X, Y and OUT by about 5 fF, which moves the held column of a 3.0 nA frame by 3.5 to 7.9 mV when the next frame's reset starts. Both are described in the design notes.
+
+On one of the 120 seeds of the 40-seed runs (slow_cold, seed 38) the pixel's clamp on X settles slowly after power-up, so the column still falls during calibration. The code found is still right, but the pair's bias moves until after the first decision, and the error that the same clamp would leave from frame to frame was not measured (design notes, pending list).
 
 The open items, with their reasons, are in signoff/pending, which CI prints. The design failures met on the way are in the design notes, and the reviews in the design review, both under doc/.
 
