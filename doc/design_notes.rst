@@ -262,6 +262,6 @@ The A4 load closes a loop from the loads through the outputs and the resistors b
 Column still falling during calibration on one slow_cold seed
 -------------------------------------------------------------
 
-Over 40 seeds a corner every comparator bias settles at least 1.36 clocks before the first decision, except on seed 38 at slow_cold, where the pair's source-gate voltage settles only 0.67 clocks after it (``make offset-seeds``, extracted). A copy of that run with the pixel's nodes watched (the same header, netlist and ngspice settings as signoff's run, one-clock means) shows the cause in the pixel. After the supply ramp X stands at 0.90 V instead of the clamp level VCL of 0.72 V and falls back with a time constant near 0.5 us, against about 0.05 us on the nominal circuit, so the column falls from 0.31 V at 0.4 us to 0.17 V at 1.4 us while cal_sar searches. Both preamp inputs sit on the column during calibration, so the code is still right (0.31 mV left at the reset level), but the pair's drain voltage falls with the column and its source-gate voltage creeps by about 2 mV. With about 206 fF on X, that time constant means some 2 MOhm in the clamp path. The likely cause is the clamp SH1, a minimum nfet_01v8 with its source at VCL, which at slow_cold, with body effect and this seed's threshold, would be left with little overdrive. Its operating point was not read, because the extracted pixel renumbers its devices. If the clamp is that slow, it also leaves part of a frame's swing on X at the next integration on that seed. That frame-to-frame error was not measured. The clamp is not changed in this revision, and the seed stays on the pending list.
+Over 40 seeds a corner every comparator bias settles at least 1.36 clocks before the first decision, except on seed 38 at slow_cold, where the pair's source-gate voltage settles only 0.67 clocks after it (``make offset-seeds``, extracted). A copy of that run with the pixel's nodes watched (the same header, netlist and ngspice settings as signoff's run, one-clock means) shows the cause in the pixel. After the supply ramp X stands at 0.90 V instead of the clamp level VCL of 0.72 V and falls back with a time constant near 0.5 us, against about 0.05 us on the nominal circuit, so the column falls from 0.31 V at 0.4 us to 0.17 V at 1.4 us while cal_sar searches. Both preamp inputs sit on the column during calibration, so the code is still right (0.31 mV left at the reset level), but the pair's drain voltage falls with the column and its source-gate voltage creeps by about 2 mV. With about 206 fF on X, that time constant means some 2 MOhm in the clamp path. The clamp SH1 is a minimum nfet_01v8 (W 0.42 L 0.15) with its source at VCL, so at slow_cold, with body effect and this seed's threshold, it is left with little overdrive. In a copy of the same run with only SH1's width raised to 1 um in the extracted netlist (the same mismatch draw, scaled to the larger area), X is at 0.720 V by 0.4 us, the column holds 0.156 V from 0.5 us on, and the pair's source-gate voltage stays within 0.1 mV through the search. A slow clamp also leaves part of a frame's swing on X at the next integration on that seed. That frame-to-frame error was not measured. SH1 is not changed in this revision, because a wider clamp injects more charge onto X and moves the dark column, whose margin to its window is 54.6 mV against 50 mV at the crossings, so the change needs the pixel's layout and benches run again at the corners and the crossings. The clamp is not changed in this revision, and the seed stays on the pending list.
 
 Before this was found the offset bench took its gain and settling tests about the column level of the end of calibration. On seed 38 at slow_cold the column had fallen 11 mV by the settling test, so one decision read wrong and the gain read 9.17 against 8.60. The bench now takes both tests about the column as it is when each starts.

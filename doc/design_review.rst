@@ -118,7 +118,7 @@ The first transistor cut was reviewed after it landed, against the specification
      - Every bench fed the biases at full VDD from t = 0, so the comparator's bias was ready before the supply.
      - The offset and channel benches ramp every bias and reference with the supply. cal_sar waits five clocks after reset release, so the first decision is at 0.85 us, and the offset bench also watches the bit-0 line of the trim array.
      - offset bench figure bias_spare_clocks; row cal_clocks
-     - fixed at nominal: 2.18, 1.92 and 2.40 clocks between the last bias settling and the first decision at tt, slow_cold and fast_hot, CAL_DONE at 14.02 clocks (offset bench on aaa7722, extracted). The bench now watches the pair's source-gate voltage and CMG. Over 40 seeds a corner every seed keeps at least 1.36 clocks except seed 38 at slow_cold (-0.67 clocks), where the pixel's clamp on X settles slowly after power-up and the column falls 130 mV during calibration (design notes). That seed is on the pending list
+     - fixed at nominal: 2.18, 1.92 and 2.40 clocks between the last bias settling and the first decision at tt, slow_cold and fast_hot, CAL_DONE at 14.02 clocks (offset bench on aaa7722, extracted). The bench now watches the pair's source-gate voltage and CMG. Over 40 seeds a corner every seed keeps at least 1.36 clocks except seed 38 at slow_cold (-0.67 clocks), where the pixel's minimum clamp SH1 settles X slowly after power-up and the column falls 130 mV during calibration (design notes). That seed is on the pending list
    * - F4
      - degrades margin
      - C2 lost 30 to 40 mV when RSEL closed, the column kept 29 mV to its window at slow_cold and 2.3 mV at ff, 85 C, 1.7 V.
