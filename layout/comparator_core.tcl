@@ -139,6 +139,22 @@ set group_gap 1.6
 set pitch 0.6
 set resistor_pitch 1.2
 
+# One kit device drawn by the kit's generator, made once for each set of parameters and placed
+# as often as needed.
+set cells {}
+proc kit_cell {type args} {
+    global cells
+    set key [list $type {*}$args]
+    if {![dict exists $cells $key]} {
+        box 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__$type generated {*}$args
+        select cell generated
+        dict set cells $key [lindex [what -list] 2 0 1]
+        delete
+    }
+    return [dict get $cells $key]
+}
+
 proc rect {layer x1 y1 x2 y2} {
     box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
     paint $layer
@@ -147,7 +163,6 @@ proc rect {layer x1 y1 x2 y2} {
 # PLACEMENT
 # A device's origin is its gate centre. Its diffusion spans dbot to dtop, and its two metal 1
 # strips lie l/2 + 0.145 um either side of the origin.
-set cells {}
 set origin {}
 set terminals {}
 set x 0.0
@@ -162,17 +177,10 @@ foreach {well members} $groups {
     foreach member $members {
         if {$well eq "r"} {
             lassign $member name type w l net_bottom - net_top
-            set key $type/$w/$l
-            if {![dict exists $cells $key]} {
-                box 0 0 0 0
-                magic::gencell sky130::sky130_fd_pr__$type generated w $w l $l nx 1 guard 0
-                select cell generated
-                dict set cells $key [lindex [lindex [lindex [what -list] 2] 0] 1]
-                delete
-            }
+            set cell [kit_cell $type w $w l $l nx 1 guard 0]
             set x [expr {$x + $resistor_pitch / 2.0}]
             box ${x}um 0 ${x}um 0
-            getcell [dict get $cells $key] child 0 0
+            getcell $cell child 0 0
             identify $name
             dict set origin $name $x
             set end [expr {$l / 2.0 + 1.0}]
@@ -205,16 +213,9 @@ foreach {well members} $groups {
         set p [string match p* $type]
         set half [expr {$l / 2.0 + ($p ? 0.47 : 0.415)}]
         set x [expr {$x + $half}]
-        set key $type/$w/$l
-        if {![dict exists $cells $key]} {
-            box 0 0 0 0
-            magic::gencell sky130::sky130_fd_pr__$type generated w $w l $l nf 1 m 1 guard 0 topc 0 botc 1
-            select cell generated
-            dict set cells $key [lindex [lindex [lindex [what -list] 2] 0] 1]
-            delete
-        }
+        set cell [kit_cell $type w $w l $l nf 1 m 1 guard 0 topc 0 botc 1]
         box ${x}um 0 ${x}um 0
-        getcell [dict get $cells $key] child 0 0
+        getcell $cell child 0 0
         identify $name
         dict set origin $name $x
         set delta [expr {$p ? 0.18 : 0.155}]
@@ -277,11 +278,7 @@ set yc [expr {$deepest - 2.9}]
 set ycmg [expr {$lower_base - $pitch * [lsearch -exact $lower CMG]}]
 foreach {name net first second} {xcc OUTC xrc3 xrc4 xcr OUTR xrr3 xrr4} {
     set xc [expr {([dict get $origin $first] + [dict get $origin $second]) / 2.0}]
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 generated w 3.7 l 3.7
-    select cell generated
-    set cell [lindex [what -list] 2 0 1]
-    delete
+    set cell [kit_cell cap_mim_m3_1 w 3.7 l 3.7]
     box ${xc}um ${yc}um ${xc}um ${yc}um
     getcell $cell child 0 0
     identify $name
