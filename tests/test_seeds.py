@@ -3,13 +3,13 @@ import pytest
 from measure.seeds import SeedError, corner_table, main, read_run, render, summary
 
 
-def write_run(root, corner, seed, reset, full, code=31, text=None):
+def write_run(root, corner, seed, reset, full, code=31, text=None, spare=1.9, span=36.7):
     folder = root / "spec" / "offset" / f"{corner}_sample_{seed}"
     folder.mkdir(parents=True)
     if text is None:
         worst = max(abs(reset), abs(full))
-        text = (f"cal_clocks = 10.02\ncode = {code}\nresidual_mv = {worst:.6g}\n"
-                f"residual_reset_mv = {reset:.6g}\nresidual_fs_mv = {full:.6g}\nspan_mv = 36.7\n")
+        text = (f"cal_clocks = 10.02\ncode = {code}\nbias_spare_clocks = {spare:.6g}\nresidual_mv = {worst:.6g}\n"
+                f"residual_reset_mv = {reset:.6g}\nresidual_fs_mv = {full:.6g}\nspan_mv = {span:.6g}\n")
     (folder / "command.log").write_text(text)
 
 
@@ -87,6 +87,38 @@ def test_garbled_figure_fails(tmp_path):
     write_run(tmp_path, "tt", 1, None, None, text="code = 31\nresidual_mv = nan\nresidual_reset_mv = 0.1\nresidual_fs_mv = 0.2\n")
     with pytest.raises(SeedError, match="not finite"):
         read_run(tmp_path / "spec" / "offset" / "tt_sample_1")
+
+
+@pytest.mark.parametrize("first, second", [(0.67, 2.10), (2.10, 0.67)])
+def test_least_bias_spare_in_both_orders(tmp_path, first, second):
+    write_run(tmp_path, "slow_cold", 1, 0.20, 0.10, spare=first)
+    write_run(tmp_path, "slow_cold", 2, 0.30, 0.10, spare=second)
+    write_values(tmp_path, [("slow_cold sample 1", 0.20), ("slow_cold sample 2", 0.30)])
+    lines, netlists = corner_table(tmp_path, "slow_cold", 2)
+    found = summary(lines)
+    seed = 1 if first < second else 2
+    assert found["least_spare"]["seed"] == seed
+    assert found["least_spare"]["figures"]["bias_spare_clocks"] == pytest.approx(0.67)
+    assert found["short_spare"] == [seed]
+    assert f"1 (seeds {seed})" in render([("slow_cold", str(tmp_path), lines, netlists)], 2)
+
+
+@pytest.mark.parametrize("first, second", [(24.4, 29.1), (29.1, 24.4)])
+def test_least_span_in_both_orders(tmp_path, first, second):
+    write_run(tmp_path, "tt", 1, 0.20, 0.10, span=first)
+    write_run(tmp_path, "tt", 2, 0.30, 0.10, span=second)
+    write_values(tmp_path, [("tt sample 1", 0.20), ("tt sample 2", 0.30)])
+    found = summary(corner_table(tmp_path, "tt", 2)[0])
+    seed = 1 if first < second else 2
+    assert found["least_span"]["seed"] == seed
+    assert found["least_span"]["figures"]["span_mv"] == pytest.approx(24.4)
+    assert found["short_span"] == [seed]
+
+
+def test_spare_of_one_clock_is_enough(tmp_path):
+    write_run(tmp_path, "tt", 1, 0.20, 0.10, spare=1.0)
+    write_values(tmp_path, [("tt sample 1", 0.20)])
+    assert summary(corner_table(tmp_path, "tt", 1)[0])["short_spare"] == []
 
 
 def test_truncated_log_fails(tmp_path):
