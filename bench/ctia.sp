@@ -37,7 +37,7 @@ xdut in out vref rst fb ib_ctia vdd 0 ctia
 xcl out 0 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=13.3 mf=1
 xc1 x out sky130_fd_pr__cap_mim_m3_1 w=3.6 l=13.3 mf=1
 xcatt x 0 sky130_fd_pr__cap_mim_m3_2 w=3.6 l=14 mf=1
-xsh1 x sh1 vcl 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsh1 x sh1 vcl 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbuf x y ib_buf vdd 0 buffer
 xc2 y 0 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=13.3 mf=1
 

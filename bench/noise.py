@@ -95,7 +95,8 @@ def main():
     buffer_gain, follower_gain = (y1 - y0) / (x1 - x0), (column1 - column0) / (hold1 - hold0)
 
     # An open SH1 leaves X with no DC level, so while integrating its gate sits 0.2 V above VCL. SH1 is then
-    # a resistor of gigaohms, which holds X at VCL for the operating point and is open above the CDS band.
+    # a resistor of 0.15 to 1.4 gigaohms (fast_hot to slow_cold), which holds X at VCL for the operating point
+    # and is open above about 5 kHz, far below the CDS band.
     # The follower and column are read with SH2 closed for the same reason. Their noise does not depend on it.
     log = run(folder, "conversion", deck("conversion gain while integrating", 0.92, high, 2))
     conversion = noise.conversion_gain(figure(log, "transimpedance"), PROBE_FREQUENCY)

@@ -91,7 +91,7 @@ set devices {
     xaz     nfet_01v8     0.42 0.15 1 t  0    IN     OUT     RST
     xpre    nfet_01v8     0.42 0.15 1 t  0    VREF   P       RST
     xfbn    nfet_01v8_lvt 2    0.15 1 t  0    OUT    P       FB
-    xsh1    nfet_01v8     0.42 0.15 1 t  0    VCL    X       SH1
+    xsh1    nfet_01v8_lvt 0.42 0.15 1 t  0    VCL    X       SH1
     xsh2n   nfet_01v8_lvt 1    0.15 1 t  0    Y      HOLD    SH2
     xrsel   nfet_01v8     1    0.15 1 t  0    SFS    COL     RSEL
 }
