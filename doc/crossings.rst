@@ -32,7 +32,7 @@ Each block's shortest bench was run once at the four crossings that the specific
      - 85 C
      - high
 
-The run was ``make crossings JOBS=3`` on the circuits and benches of the revision that CI ran green (ae9c329), 2026-12-22, with the pixel, the comparator core and the trim array extracted (capacitance only) and the CTIA and buffer benches on their schematics. The noise bench runs at 85 C at every corner, as its row does. After change A4 (aaa7722), the offset and channel benches were run again at the four crossings (``signoff sim crossings/teapix_crossings.toml offset channel --corner ss_cold_1v9,ff_hot_1v7,ss_cold_1v7_low_rc,ff_hot_1v9_high_rc --samples 0 -j 8``), and their rows below are from that run. The pixel's rows are from the first run, because the pixel did not change. The figures were read from each run's log.
+The run was ``make crossings JOBS=8`` on the circuits and benches of this revision, with SH1 an nfet_01v8_lvt, 2026-12-23, with the pixel, the comparator core and the trim array extracted (capacitance only) and the CTIA and buffer benches on their schematics. The noise bench runs at 85 C at every corner, as its row does. The figures were read from the run's log and its spec/values.csv.
 
 Results
 -------
@@ -49,33 +49,33 @@ Every bench ran and every row holds at every crossing.
      - ff_hot_1v9_high_rc
    * - CTIA phase margin, deg (at least 55)
      - 87.6
-     - 88.3
+     - 88.4
      - 87.9
-     - 87.9
+     - 88.0
    * - buffer phase margin, deg (at least 55)
      - 81.9
      - 80.1
      - 80.8
      - 81.6
    * - INL, % FS (at most 1)
-     - 0.35
-     - 0.24
-     - 0.54
-     - 0.13
+     - 0.26
+     - 0.19
+     - 0.52
+     - 0.18
    * - column margin to its window, mV (at least 50)
      - 59.7
-     - 91.0
-     - 56.0
-     - 187.5
+     - 91.1
+     - 57.2
+     - 187.6
    * - least margin of OUT, X and Y, mV
-     - 61.0 (Y)
-     - 58.4 (Y)
-     - 68.1 (Y)
-     - 59.0 (Y)
+     - 61.8 (Y)
+     - 57.9 (Y)
+     - 71.4 (Y)
+     - 59.9 (Y)
    * - CDS move for ±20 mV of VREF, mV (at most 1)
-     - 0.06
-     - 0.28
+     - 0.05
      - 0.27
+     - 0.10
      - 0.19
    * - read noise at 85 C, mV rms (at most 1.0)
      - 0.42
@@ -83,10 +83,10 @@ Every bench ran and every row holds at every crossing.
      - 0.49
      - 0.43
    * - read noise at 85 C, e- (at most 128, F5)
-     - 125.6
-     - 106.6
-     - 109.4
-     - 122.5
+     - 123.0
+     - 107.2
+     - 107.0
+     - 122.9
    * - offset after calibration, mV (at most 1.5)
      - 0.19
      - 0.16
@@ -116,7 +116,7 @@ Every bench ran and every row holds at every crossing.
      - 8.67
      - 5.44
      - 7.24
-     - 6.39
+     - 6.38
    * - preamp gain at full scale
      - 8.91
      - 6.44

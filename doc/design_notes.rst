@@ -262,6 +262,12 @@ The A4 load closes a loop from the loads through the outputs and the resistors b
 Column still falling during calibration on one slow_cold seed
 -------------------------------------------------------------
 
-Over 40 seeds a corner every comparator bias settles at least 1.36 clocks before the first decision, except on seed 38 at slow_cold, where the pair's source-gate voltage settles only 0.67 clocks after it (``make offset-seeds``, extracted). A copy of that run with the pixel's nodes watched (the same header, netlist and ngspice settings as signoff's run, one-clock means) shows the cause in the pixel. After the supply ramp X stands at 0.90 V instead of the clamp level VCL of 0.72 V and falls back with a time constant near 0.5 us, against about 0.05 us on the nominal circuit, so the column falls from 0.31 V at 0.4 us to 0.17 V at 1.4 us while cal_sar searches. Both preamp inputs sit on the column during calibration, so the code is still right (0.31 mV left at the reset level), but the pair's drain voltage falls with the column and its source-gate voltage creeps by about 2 mV. With about 206 fF on X, that time constant means some 2 MOhm in the clamp path. The clamp SH1 is a minimum nfet_01v8 (W 0.42 L 0.15) with its source at VCL, so at slow_cold, with body effect and this seed's threshold, it is left with little overdrive. In a copy of the same run with only SH1's width raised to 1 um in the extracted netlist (the same mismatch draw, scaled to the larger area), X is at 0.720 V by 0.4 us, the column holds 0.156 V from 0.5 us on, and the pair's source-gate voltage stays within 0.1 mV through the search. A slow clamp also leaves part of a frame's swing on X at the next integration on that seed. That frame-to-frame error was not measured. SH1 is not changed in this revision, because a wider clamp injects more charge onto X and moves the dark column, whose margin to its window is 54.6 mV against 50 mV at the crossings, so the change needs the pixel's layout and benches run again at the corners and the crossings. The clamp is not changed in this revision, and the seed stays on the pending list.
+Over 40 seeds a corner every comparator bias settled at least 1.36 clocks before the first decision, except on seed 38 at slow_cold, where the pair's source-gate voltage settled only 0.67 clocks after it (``make offset-seeds`` on fa0c659, extracted). A copy of that run with the pixel's nodes watched (the same header, netlist and ngspice settings as signoff's run, one-clock means) shows the cause in the pixel. After the supply ramp X stands at 0.90 V instead of the clamp level VCL of 0.72 V and falls back with a time constant near 0.5 us, against about 0.05 us on the nominal circuit, so the column falls from 0.31 V at 0.4 us to 0.17 V at 1.4 us while cal_sar searches. Both preamp inputs sit on the column during calibration, so the code is still right (0.31 mV left at the reset level), but the pair's drain voltage falls with the column and its source-gate voltage creeps by about 2 mV. With about 206 fF on X, that time constant means some 2 MOhm in the clamp path. The clamp SH1 is a minimum nfet_01v8 (W 0.42 L 0.15) with its source at VCL, so at slow_cold, with body effect and this seed's threshold, it is left with little overdrive. In a copy of the same run with only SH1's width raised to 1 um in the extracted netlist (the same mismatch draw, scaled to the larger area), X is at 0.720 V by 0.4 us, the column holds 0.156 V from 0.5 us on, and the pair's source-gate voltage stays within 0.1 mV through the search. A slow clamp also leaves part of a frame's swing on X at the next integration on that seed.
+
+The clamp's overdrive at slow_cold is VDD less VCL less a threshold raised by body effect, about 0.98 V against 0.8 to 0.85 V, so a few tens of mV of mismatch put a minimum nfet_01v8 in weak inversion. A scratch deck of 200 clamps, each the kit device with SH1's sizes, its own mismatch draw, 206 fF on its X and an ideal VCL (slow_cold models, seed 7, not kept in the project), showed how common that is. With the nfet_01v8 of W 0.42, 35 of the 200 took longer than 0.75 us to bring X from 0.90 V to within 1 mV of VCL after the supply ramp. After a 0.8 us reset from a full-scale X of 1.15 V, 30 of the 200 still held more than 1 mV of the last frame, and the worst held 354 mV. W 1 um settled every draw by 0.33 us, but it doubles the injection onto X (2.4 mV against 1.0 mV at slow_cold, 3.4 mV against 1.5 mV at fast_hot). An nfet_01v8_lvt of the same W 0.42 L 0.15 settled every draw by 0.31 us after power-up and left none of the 1.15 V frame after the reset, with an on-resistance of at most 20 kOhm at VCL (11 kOhm median), and its injection stays at 1.0 mV (slow_cold) and 1.5 mV (fast_hot). Off, its gate is at least 0.7 V below its source, so it adds no leakage onto X that the bench can tell from the junctions.
+
+SH1 is now that LVT device, in circuit/pixel.spice, in the ctia bench's pixel load and in layout/pixel.tcl, where it sits between the LVT devices xfbn and xsh2n. The drawn pixel passes DRC and LVS, and its dark column keeps 56.9 mV of margin at slow_cold (``signoff run signoff/pixel.toml``). The noise bench holds SH1's gate 0.2 V above VCL while integrating, which now leaves 0.16 GOhm at fast_hot, a corner near 5 kHz, far below the CDS band. The noise estimate at fast_hot is 0.495 mV (``signoff sim signoff/teapix.toml noise --corner fast_hot``, extracted pixel).
+
+The change of model moves every seed's draw, because the extracted pixel lists its devices in another order and the LVT model draws its own parameters, so seed 38 of the new runs is another part. A rerun of the old extracted netlist with seed 38 at slow_cold (signoff's header and netlist, run by hand with signoff's ngspice settings) gave the recorded -0.67 clocks and code 46 again. With only SH1's model changed in that netlist the draws of the other devices moved too (pre-trim offset -8.1 mV against 12.5 mV), so the old part could not be run with the new clamp. The new 40-seed runs (doc/offset_seeds.rst) are the evidence: every seed keeps at least one clock at every corner.
 
 Before this was found the offset bench took its gain and settling tests about the column level of the end of calibration. On seed 38 at slow_cold the column had fallen 11 mV by the settling test, so one decision read wrong and the gain read 9.17 against 8.60. The bench now takes both tests about the column as it is when each starts.

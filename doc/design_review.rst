@@ -54,7 +54,7 @@ The plan was reviewed against the specification and the locked rows before desig
      - With low capacitance Cint is 9.9 fF and OUT integrates for 2.2 us, so OUT and X pass their windows at 1.7 V.
      - VREF 0.40 V, SH1 one clock after FB, AZ at minimum length, OUT-to-X gain near 0.5.
      - inl bench: node margins
-     - fixed: every node keeps its window at the three corners and the four crossings, the least margin 54.6 mV at the column at slow_cold (inl bench, extracted pixel, see F4)
+     - fixed: every node keeps its window at the three corners and the four crossings, the least margin 56.9 mV at the column at slow_cold (inl bench, extracted pixel with the LVT clamp, see F4)
    * - R8
      - degrades margin
      - The noise budget left out the input device flicker noise, the follower flicker noise, the detector shunt and leakage.
@@ -106,25 +106,25 @@ The first transistor cut was reviewed after it landed, against the specification
      - Each preamp diode kept only the difference of tail plus trim less the bleeds (about 0.8 uA of 6.6 uA a side at tt), so mirror mismatch moved the gain from 2.8 to 18.1 over 36 seeds at tt, and 10 of 12 seeds at fast_hot missed 1.5 mV with the pair 7 to 60 mV from leaving saturation.
      - Change A1 (reviewed, then resized) gave each side diode units that carry 52 % of the branch, with cross-coupled units for gain, but its gain still spread from seed to seed. Change A4 (reviewed) replaces it: each side is 21 units of nfet_01v8_lvt W 2.8 L 0.7 with their gates on CMG, the midpoint of two chains of six res_high_po_0p35 segments from the outputs, bypassed by 30 fF each. Every unit is a diode for the common mode and carries its whole branch, and the gain is set by the resistors. Tail 24 units (about 24 uA), pair W 16 L 1 in two fingers a side, trim bias sink nine times IB. Change A3 (reviewed) keeps the trim array's bit lines off the outputs. The latch's clocked tail was weakened (design notes), which removed most of the latch's offset at fast_hot.
      - offset bench figures gain_reset, gain_fs, margin_reset_mv, margin_fs_mv and settling_wrong; rows offset_rounding (12 seeds at fast_hot) and offset_mismatch_cold (12 seeds at slow_cold); rows preamp_gain and preamp_settling
-     - fixed. On aaa7722 (offset bench, extracted, nominal): gain 7.03, 8.48 and 5.56 at tt, slow_cold and fast_hot, no wrong settling decision, pair margin 249, 316 and 185 mV at the reset level and at least 436 mV at full scale (5 kT/q as vdsat, an upper figure; the review of A4 found at least 116 mV with BSIM's vdsat on 12 seeds at fast_hot). Over 40 seeds a corner (``make offset-seeds``, doc/offset_seeds.rst) the gain stays within 0.92 to 1.07 of nominal, every residual is at most 0.91 mV, and no seed reads a settling decision wrong. The rows offset_rounding and offset_mismatch_cold hold on their 12 seeds
+     - fixed. On aaa7722 (offset bench, extracted, nominal): gain 7.03, 8.48 and 5.56 at tt, slow_cold and fast_hot, no wrong settling decision, pair margin 249, 316 and 185 mV at the reset level and at least 436 mV at full scale (5 kT/q as vdsat, an upper figure; the review of A4 found at least 116 mV with BSIM's vdsat on 12 seeds at fast_hot). Over 40 seeds a corner (``make offset-seeds`` with the LVT clamp, doc/offset_seeds.rst) the gain stays within 0.92 to 1.06 of nominal, every residual is at most 0.94 mV, and no seed reads a settling decision wrong. The rows offset_rounding and offset_mismatch_cold hold on their 12 seeds
    * - F2
      - blocks a row on yield
      - Trim units of 0.42 um x 1 um spread near 15 %, so the 31 to 32 step had a random part near 1.2 LSB, and 3 of 60 further seeds at tt missed 1.5 mV beside a major carry. The full-scale residual was never negative.
      - Units of pfet_01v8 0.42 um x 16 um (about 2 % spread, 0.15 LSB rms at the 31 to 32 step). The steering switches are PMOS cascodes (change A3), so each load sees one switch drain per bit at every code and no bit line's wiring. The one-sided residual was traced to the rounding unit acting at about 0.2 LSB with the first-cut load.
      - row trim_dnl of the trim array's configuration (12 seeds); ``make offset-seeds`` (40 seeds at each locked corner, recorded in doc/offset_seeds.rst)
-     - fixed: worst step 0.29 LSB from the mean over 12 seeds (``signoff run signoff/trim_dac.toml``). Over 40 seeds a corner with the A4 load the worst residual is 0.59 mV at tt, 0.52 mV at slow_cold and 0.91 mV at fast_hot, and no seed misses (doc/offset_seeds.rst, ``make offset-seeds``). The trim span over the same seeds is at least 25.2 mV at tt, 24.4 mV at slow_cold (seed 34, LSB 0.79 mV) and 29.0 mV at fast_hot, against 29.1 to 33.4 mV at the nominal corners, where the trim_span row judges it
+     - fixed: worst step 0.29 LSB from the mean over 12 seeds (``signoff run signoff/trim_dac.toml``). Over 40 seeds a corner with the A4 load and the LVT clamp the worst residual is 0.59 mV at tt, 0.54 mV at slow_cold and 0.94 mV at fast_hot, and no seed misses (doc/offset_seeds.rst, ``make offset-seeds``). The trim span over the same seeds is at least 26.7 mV at tt, 26.6 mV at slow_cold and 30.5 mV at fast_hot, against 29.1 to 33.4 mV at the nominal corners, where the trim_span row judges it. The earlier 40-seed run, whose draws differ, reached 24.4 mV at slow_cold (seed 34), so the span on every part is not yet shown
    * - F3
      - degrades margin
      - Every bench fed the biases at full VDD from t = 0, so the comparator's bias was ready before the supply.
      - The offset and channel benches ramp every bias and reference with the supply. cal_sar waits five clocks after reset release, so the first decision is at 0.85 us, and the offset bench also watches the bit-0 line of the trim array.
      - offset bench figure bias_spare_clocks; row cal_clocks
-     - fixed at nominal: 2.18, 1.92 and 2.40 clocks between the last bias settling and the first decision at tt, slow_cold and fast_hot, CAL_DONE at 14.02 clocks (offset bench on aaa7722, extracted). The bench now watches the pair's source-gate voltage and CMG. Over 40 seeds a corner every seed keeps at least 1.36 clocks except seed 38 at slow_cold (-0.67 clocks), where the pixel's minimum clamp SH1 settles X slowly after power-up and the column falls 130 mV during calibration (design notes). That seed is on the pending list
+     - fixed: 2.18, 1.92 and 2.40 clocks between the last bias settling and the first decision at tt, slow_cold and fast_hot, CAL_DONE at 14.02 clocks (offset bench on aaa7722, extracted). The bench watches the pair's source-gate voltage and CMG. On the earlier 40-seed run one slow_cold part (seed 38) decided 0.67 clocks before the pair settled, because the pixel's minimum nfet_01v8 clamp SH1 was left in weak inversion and X settled slowly after power-up. SH1 is now an nfet_01v8_lvt of the same size (design notes). Over the new 40 seeds a corner every seed keeps at least 1.86, 1.51 and 2.13 clocks at tt, slow_cold and fast_hot (``make offset-seeds``, doc/offset_seeds.rst, extracted)
    * - F4
      - degrades margin
      - C2 lost 30 to 40 mV when RSEL closed, the column kept 29 mV to its window at slow_cold and 2.3 mV at ff, 85 C, 1.7 V.
      - RSEL closes at clock 22, two clocks before SH2, so the buffer restores C2 after the follower takes its charge. Catt 106 fF and VCL 0.72 V fit the drawn pixel's range in the window.
      - inl bench margins; doc/crossings.rst
-     - fixed: least column margin 54.6 mV over the three corners and the four crossings (``signoff sim crossings/teapix_crossings.toml inl``, extracted pixel). On the schematic pixel alone the top margin at ff, 85 C, 1.7 V would be -18 mV, so the window holds with the drawn pixel's integrating capacitance
+     - fixed: least column margin 56.9 mV at the three corners (slow_cold, ``signoff run signoff/pixel.toml``) and 57.2 mV at the four crossings (``make crossings``), extracted pixel with the LVT clamp. On the schematic pixel alone the top margin at ff, 85 C, 1.7 V would be -18 mV, so the window holds with the drawn pixel's integrating capacitance
    * - F5
      - degrades margin
      - The noise estimate was 0.92 mV at fast_hot, 85 C, and 73 % of the CTIA term came from the unfiltered bias chain of the current source.
@@ -136,7 +136,7 @@ The first transistor cut was reviewed after it landed, against the specification
      - Only the inl bench had run at the crossings.
      - crossings/teapix_crossings.toml adds the four crossings outside signoff/, and ``make crossings`` runs every block's shortest bench there.
      - doc/crossings.rst
-     - done: every block's shortest bench ran once at the four crossings on the drawn blocks and every row holds there (least column margin 56.0 mV, INL at most 0.54 %, noise at most 0.49 mV and 126 e-, offset at most 0.77 mV, channel ok = 1). After change A4 the offset and channel benches were run again at the four crossings: offset at most 0.20 mV, gain at least 5.44, no wrong settling decision, channel ok = 1. Recorded in doc/crossings.rst (``make crossings`` and ``signoff sim crossings/teapix_crossings.toml offset channel`` on aaa7722)
+     - done: every block's shortest bench ran once at the four crossings on the drawn blocks with the LVT clamp, and every row holds there (least column margin 57.2 mV, INL at most 0.52 %, noise at most 0.49 mV and 123 e-, offset at most 0.20 mV, preamp gain at least 5.44, no wrong settling decision, channel ok = 1). Recorded in doc/crossings.rst (``make crossings``)
 
 Review of the changes for F1 and F5
 -----------------------------------

@@ -43,7 +43,7 @@ The drawn blocks pass DRC (KLayout and Magic) and LVS in their own configuration
 
 The drawn pixel has two couplings that its next layout revision must remove, although no row is missed because of them. RST couples to IN by 0.96 fF, which lifts OUT's starting level by about 150 mV (0.54 to 0.59 V against about 0.42 V on the schematic). HOLD couples to X, Y and OUT by about 5 fF, which moves the held column of a 3.0 nA frame by 3.5 to 7.9 mV when the next frame's reset starts. Both are described in the design notes.
 
-On one of the 120 seeds of the 40-seed runs (slow_cold, seed 38) the pixel's minimum clamp SH1 is too weak, so X settles slowly after power-up and the column still falls during calibration. The code found is still right, but the pair's bias moves until after the first decision, and the error that the same clamp would leave from frame to frame was not measured (design notes, pending list).
+The pixel's clamp SH1 is an nfet_01v8_lvt. The minimum nfet_01v8 that it replaces was left in weak inversion at slow_cold on some parts, so X settled slowly after power-up and could keep part of the last frame through a reset (design notes). Over the 40-seed runs every seed now keeps at least 1.51 clocks between the last comparator bias settling and the first trim decision (doc/offset_seeds.rst).
 
 The open items, with their reasons, are in signoff/pending, which CI prints. The design failures met on the way are in the design notes, and the reviews in the design review, both under doc/.
 
