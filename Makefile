@@ -61,7 +61,7 @@ test: pytest signoff
 	@cat signoff/pending
 
 # The channel at typical, and its main waveforms as a PNG.
-channel-plot: rtl
+channel-plot: rtl layout
 	signoff sim signoff/teapix.toml channel --corner tt
 	$(PYTHON) bench/plot_channel.py build/signoff/teapix.sim.channel/spec/channel/tt/channel.data -o doc/channel_tt.png
 
