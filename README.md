@@ -15,26 +15,26 @@ teapix is one readout channel of a short-wave infrared focal plane on SKY130 (sk
 
 ## Results
 
-The pixel, the comparator core (preamp with its CAL switch, and the latch) and the trim array are drawn in Magic, and every bench that uses them simulates their extracted netlists (capacitance only). The column source and the logic interface cells stay schematic, with estimated wire loads. Every figure below is the worst over the locked corners (tt, slow_cold, fast_hot). The comparator's rows are from the offset and channel benches run on aaa7722 (change A4, the preamp's resistor-sensed load, with the weaker latch tail), nominal, and from the 40-seed runs of the offset bench (`make offset-seeds`, doc/offset_seeds.rst; tt and fast_hot on aaa7722, slow_cold on fa0c659, whose bench takes the gain and settling tests about the column as it is when they start), whose seeds 1 to 12 are the seeds of the mismatch rows. The pixel's rows are from the `signoff run` that `make test` made on a clean clone of ae9c329, whose pixel and pixel benches this revision keeps. signoff's own table calls these rows met on the schematic, because the column source and the logic interface cells in the same benches are still schematic. The noise figure is an estimate from .noise plus the sampled kT/C terms, not a transient measurement. The real-number model does not exist yet.
+The pixel, the comparator core (preamp with its CAL switch, and the latch) and the trim array are drawn in Magic, and every bench that uses them simulates their extracted netlists (capacitance only). The column source and the logic interface cells stay schematic, with estimated wire loads. Every figure below is the worst over the locked corners (tt, slow_cold, fast_hot). The rows are from the `signoff run` that `.ci/run` made on a clean clone of 267c2ae (green, 1021 s on 8 cores), with the pixel's LVT clamp. The 40-seed figures are from `make offset-seeds` on the same circuits (doc/offset_seeds.rst), whose seeds 1 to 12 are the seeds of the mismatch rows. signoff's own table calls these rows met on the schematic, because the column source and the logic interface cells in the same benches are still schematic. The noise figure is an estimate from .noise plus the sampled kT/C terms, not a transient measurement. The real-number model does not exist yet. The clamp's change of model moved every seed's mismatch draw, so seeds 1 to 12 are other parts than before, and the stretch row's pre-trim sigma went from 5.36 to 3.84 mV with no change to the comparator. Over the 40 seeds of `make offset-seeds` at tt the same sigma is 4.55 mV.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
-| CDS INL, 0 to 4.5 nA, 2 us onto 12 fF | at most 1 % FS | 0.27 % | tt | met (extracted pixel) |
-| CDS move for a VREF shift of ±20 mV | at most 1 mV | 0.28 mV | slow_cold | met (extracted pixel) |
-| dark read noise at 85 C | at most 1.0 mV rms | 0.49 mV | fast_hot | met (extracted pixel, estimate; 107 to 125 e- input-referred) |
-| stretch: dark read noise | at most 0.6 mV rms | 0.49 mV | fast_hot | met (stretch) |
+| CDS INL, 0 to 4.5 nA, 2 us onto 12 fF | at most 1 % FS | 0.30 % | tt | met (extracted pixel) |
+| CDS move for a VREF shift of ±20 mV | at most 1 mV | 0.24 mV | fast_hot | met (extracted pixel) |
+| dark read noise at 85 C | at most 1.0 mV rms | 0.50 mV | fast_hot | met (extracted pixel, estimate; 108 to 122 e- input-referred) |
+| stretch: dark read noise | at most 0.6 mV rms | 0.50 mV | fast_hot | met (stretch) |
 | CTIA phase margin while integrating | at least 55 deg | 87.4 deg | slow_cold | met (schematic CTIA) |
 | CDS buffer phase margin | at least 55 deg | 79.6 deg | fast_hot | met (schematic buffer) |
 | offset after calibration, reset and full-scale levels | at most 1.5 mV | 0.28 mV | fast_hot | met (extracted) |
-| the same, 12 mismatch seeds at tt | at most 1.5 mV | 0.45 mV | tt, seed 12 | met (extracted) |
-| the same, 12 seeds at fast_hot (the project's own row) | at most 1.5 mV | 0.73 mV | fast_hot, seed 7 | met (extracted) |
-| the same, 12 seeds at slow_cold (the project's own row) | at most 1.5 mV | 0.49 mV | slow_cold, seed 10 | met (extracted) |
-| stretch: pre-trim offset sigma, 12 seeds at tt | at most 5 mV | 5.36 mV | tt | missed (stretch) |
-| trim span from mid-code | at least 25 mV | 29.1 mV | slow_cold | met (extracted) |
+| the same, 12 mismatch seeds at tt | at most 1.5 mV | 0.59 mV | tt, seed 7 | met (extracted) |
+| the same, 12 seeds at fast_hot (the project's own row) | at most 1.5 mV | 0.94 mV | fast_hot, seed 7 | met (extracted) |
+| the same, 12 seeds at slow_cold (the project's own row) | at most 1.5 mV | 0.53 mV | slow_cold, seed 1 | met (extracted) |
+| stretch: pre-trim offset sigma, 12 seeds at tt | at most 5 mV | 3.84 mV | tt | met (stretch) |
+| trim span from mid-code | at least 25 mV | 29.1 mV | slow_cold | met (extracted); least over the 40-seed runs 26.6 mV |
 | calibration time from power-up | at most 16 clocks | 14.02 clocks | every corner | met (extracted, with cal_sar) |
 | whole channel works, tt and every corner | 1 | 1 | every corner | met (extracted, with cal_sar) |
 | power per channel at tt after calibration | at most 110 uW | 105.7 uW | tt | met (extracted; the logic's own power is not simulated in d_cosim) |
-| preamp gain at the reset level (the project's own row) | at least 4 | 5.56 | fast_hot | met (extracted); over 40 seeds a corner within 0.92 to 1.07 of nominal |
+| preamp gain at the reset level (the project's own row) | at least 4 | 5.56 | fast_hot | met (extracted); over 40 seeds a corner within 0.92 to 1.06 of nominal |
 | preamp settling before a decision (the project's own row) | 0 wrong | 0 | every corner | met (extracted); 0 wrong on every one of the 40 seeds a corner |
 | model against transistors | at most 4 mV | none | | not built yet, on the pending list |
 | logic bench, reset test, routing and slack | 0 failures, 0 unknowns, 0 violations, slack at least 0 | none | | not built yet, on the pending list |
