@@ -149,12 +149,13 @@ def render(results, seeds, config="signoff/teapix.toml"):
     out += ["Summary", "-------", "", ".. list-table::", "   :header-rows: 1", "",
             "   * - Corner", "     - Runs", "     - Failed", "     - Over 1.5 mV", "     - Worst residual (mV)",
             "     - Worst seed", "     - Its code"]
-    for corner, _, lines, _ in results:
-        found = summary(lines)
+    summaries = {corner: summary(lines) for corner, _, lines, _ in results}
+    for corner in summaries:
+        found = summaries[corner]
         worst = found["worst"]
         out += [f"   * - {corner}", f"     - {found['runs']}",
-                f"     - {len(found['failed'])}" + (f" (seeds {_seeds(found['failed'])})" if found["failed"] else ""),
-                f"     - {len(found['over'])}" + (f" (seeds {_seeds(found['over'])})" if found["over"] else ""),
+                _count(found["failed"]),
+                _count(found["over"]),
                 f"     - {worst['figures']['residual_mv']:.3f}" if worst else "     - none",
                 f"     - {worst['seed']}" if worst else "     - none",
                 f"     - {int(worst['figures']['code'])}" if worst else "     - none"]
@@ -164,16 +165,15 @@ def render(results, seeds, config="signoff/teapix.toml"):
             "   * - Corner", "     - Least bias spare (clocks)", "     - Its seed",
             f"     - Under {SPARE_MIN_CLOCKS:g} clock", "     - Least span (mV)", "     - Its seed",
             f"     - Under {SPAN_MIN_MV:g} mV"]
-    for corner, _, lines, _ in results:
-        found = summary(lines)
+    for corner, found in summaries.items():
         spare, span = found["least_spare"], found["least_span"]
         out += [f"   * - {corner}",
                 f"     - {spare['figures']['bias_spare_clocks']:.2f}" if spare else "     - none",
                 f"     - {spare['seed']}" if spare else "     - none",
-                f"     - {len(found['short_spare'])}" + (f" (seeds {_seeds(found['short_spare'])})" if found["short_spare"] else ""),
+                _count(found["short_spare"]),
                 f"     - {span['figures']['span_mv']:.2f}" if span else "     - none",
                 f"     - {span['seed']}" if span else "     - none",
-                f"     - {len(found['short_span'])}" + (f" (seeds {_seeds(found['short_span'])})" if found["short_span"] else "")]
+                _count(found["short_span"])]
     out.append("")
 
     for corner, _, lines, _ in results:
@@ -196,8 +196,10 @@ def render(results, seeds, config="signoff/teapix.toml"):
     return "\n".join(out)
 
 
-def _seeds(seeds):
-    return ", ".join(str(seed) for seed in seeds)
+def _count(seeds):
+    """A table cell: how many seeds, and which."""
+    listed = f" (seeds {', '.join(str(seed) for seed in seeds)})" if seeds else ""
+    return f"     - {len(seeds)}{listed}"
 
 
 def _number(text, where):
