@@ -268,6 +268,6 @@ The clamp's overdrive at slow_cold is VDD less VCL less a threshold raised by bo
 
 SH1 is now that LVT device, in circuit/pixel.spice, in the ctia bench's pixel load and in layout/pixel.tcl, where it sits between the LVT devices xfbn and xsh2n. The drawn pixel passes DRC and LVS, and its dark column keeps 56.9 mV of margin at slow_cold (``signoff run signoff/pixel.toml``). The noise bench holds SH1's gate 0.2 V above VCL while integrating, which now leaves 0.16 GOhm at fast_hot, a corner near 5 kHz, far below the CDS band. The noise estimate at fast_hot is 0.495 mV (``signoff sim signoff/teapix.toml noise --corner fast_hot``, extracted pixel).
 
-The change of model moves every seed's draw, because the extracted pixel lists its devices in another order and the LVT model draws its own parameters, so seed 38 of the new runs is another part. A rerun of the old extracted netlist with seed 38 at slow_cold (signoff's header and netlist, run by hand with signoff's ngspice settings) gave the recorded -0.67 clocks and code 46 again. With only SH1's model changed in that netlist the draws of the other devices moved too (pre-trim offset -8.1 mV against 12.5 mV), so the old part could not be run with the new clamp. The new 40-seed runs (doc/offset_seeds.rst) are the evidence: every seed keeps at least one clock at every corner.
+The change of model moves every seed's draw, because the extracted pixel lists its devices in another order and the LVT model draws its own parameters, so seed 38 of the new runs is another part. A rerun of the old extracted netlist with seed 38 at slow_cold (signoff's header, netlist and ngspice settings, run outside signoff) gave the recorded -0.67 clocks and code 46 again. With only SH1's model changed in that netlist the draws of the other devices moved too (pre-trim offset -8.1 mV against 12.5 mV), so the old part could not be run with the new clamp. The new 40-seed runs (doc/offset_seeds.rst) are the evidence: every seed keeps at least one clock at every corner.
 
 Before this was found the offset bench took its gain and settling tests about the column level of the end of calibration. On seed 38 at slow_cold the column had fallen 11 mV by the settling test, so one decision read wrong and the gain read 9.17 against 8.60. The bench now takes both tests about the column as it is when each starts.
