@@ -150,8 +150,7 @@ def render(results, seeds, config="signoff/teapix.toml"):
             "   * - Corner", "     - Runs", "     - Failed", "     - Over 1.5 mV", "     - Worst residual (mV)",
             "     - Worst seed", "     - Its code"]
     summaries = {corner: summary(lines) for corner, _, lines, _ in results}
-    for corner in summaries:
-        found = summaries[corner]
+    for corner, found in summaries.items():
         worst = found["worst"]
         out += [f"   * - {corner}", f"     - {found['runs']}",
                 _count(found["failed"]),
