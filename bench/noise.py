@@ -22,8 +22,6 @@ HOLD_CAPACITANCE = 100e-15
 # The shot noise of C2's leakage over the hold is not simulated. It is bounded by the most leakage that
 # the hold may have (5 pA at fast_hot).
 HOLD_LEAKAGE = 5e-12
-DARK_OUT = 0.45
-PROBE_FREQUENCY = 50e3
 
 # TERMS
 # Paths are instance paths of the devices, and of the bench's own resistors, in lower case. A drawn pixel
@@ -76,9 +74,17 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     template = (ROOT / "bench/noise.sp").read_text()
     patterns, bias = pixel_view(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-    files = {"@HEADER@": os.environ["SIGNOFF_HEADER"], "@NETLIST@": os.environ["SIGNOFF_NETLIST"], "@ROOT@": str(ROOT),
-             "@DARK@": str(DARK_OUT), "@BIAS@": bias}
+    files = {"@HEADER@": os.environ["SIGNOFF_HEADER"], "@NETLIST@": os.environ["SIGNOFF_NETLIST"], "@ROOT@": str(ROOT)}
     high = "{vdd}"
+
+    # Every analysis sits at OUT's level in a dark frame, which a transient of one frame gives. The column's
+    # conversion gain is the slope of the CDS output at the dark end, from a second frame with 0.1 nA.
+    dark = (ROOT / "bench/noise_dark.sp").read_text()
+    for key, value in files.items():
+        dark = dark.replace(key, value)
+    log = run(folder, "dark", dark)
+    dark_out, conversion = figure(log, "dark_out"), figure(log, "volts_per_electron")
+    files.update({"@DARK@": f"{dark_out:.6f}", "@BIAS@": bias})
 
     def deck(state, sh1, sh2, mode, output="col", raw="none.raw"):
         text = template
@@ -97,14 +103,11 @@ def main():
     # An open SH1 leaves X with no DC level, so while integrating its gate sits 0.2 V above VCL. SH1 is then
     # a resistor of 0.15 to 1.4 gigaohms (fast_hot to slow_cold), which holds X at VCL for the operating point
     # and is open above about 5 kHz, far below the CDS band.
-    # The follower and column are read with SH2 closed for the same reason. Their noise does not depend on it.
-    log = run(folder, "conversion", deck("conversion gain while integrating", 0.92, high, 2))
-    conversion = noise.conversion_gain(figure(log, "transimpedance"), PROBE_FREQUENCY)
-
     states = {
         "track": ("integrating, SH1 open, SH2 tracking", 0.92, high, "xpix.hold"),
+        "track_x": ("integrating, SH1 open, SH2 tracking, at X", 0.92, high, "xpix.x"),
         "clamp": ("clamp, SH1 and SH2 closed", high, high, "xpix.x"),
-        "readout": ("readout, RSEL closed", high, high, "col"),
+        "readout": ("readout, SH2 open, RSEL closed", 0.92, 0, "col"),
     }
     spectra = {}
     for name, (state, sh1, sh2, output) in states.items():
@@ -113,15 +116,23 @@ def main():
         vectors = noise.read_raw((folder / raw).read_text())
         spectra[name] = (vectors["frequency"], noise.device_spectra(vectors))
 
-    # SOURCES AHEAD OF THE SH1 SAMPLE, AND C2 TRACKING
+    # SOURCES AHEAD OF THE SH1 SAMPLE
+    # The first sample is frozen on X by the clamp and the second is taken on HOLD, behind the buffer and
+    # SH2, and .noise gives no phase to combine them. The CDS weight on HOLD's spectrum filters both samples
+    # and gives the low end, on X's spectrum neither, which gives the high end. The row takes the high end.
     frequency, devices = spectra["track"]
     track = noise.group(devices, patterns)
-    terms = {
-        "ctia": follower_gain ** 2 * noise.cds_variance(frequency, track["ctia"], CDS_DELAY),
-        "shunt_leak": follower_gain ** 2 * (noise.cds_variance(frequency, track["shunt"], CDS_DELAY)
-                                            + noise.cds_variance(frequency, track["clamp"], CDS_DELAY)),
-        "buffer_sh2": follower_gain ** 2 * noise.variance(frequency, track["track"]),
-    }
+    frequency_x, devices_x = spectra["track_x"]
+    track_x = noise.group(devices_x, patterns)
+    ahead = {"ctia": ("ctia",), "shunt_leak": ("shunt", "clamp")}
+    low, high_end = {}, {}
+    for name, groups in ahead.items():
+        low[name] = follower_gain ** 2 * sum(noise.cds_variance(frequency, track[group], CDS_DELAY) for group in groups)
+        high_end[name] = (buffer_gain * follower_gain) ** 2 * sum(
+            noise.cds_variance(frequency_x, track_x[group], CDS_DELAY) for group in groups)
+
+    # C2 TRACKING
+    terms = {"buffer_sh2": follower_gain ** 2 * noise.variance(frequency, track["track"])}
 
     # CLAMP KT/C ON X
     frequency, devices = spectra["clamp"]
@@ -132,15 +143,22 @@ def main():
     frequency, devices = spectra["readout"]
     readout = noise.group(devices, patterns)
     terms["follower_column"] = noise.variance(frequency, readout["readout"])
-    terms["hold_leak"] = follower_gain ** 2 * 2 * noise.ELECTRON * HOLD_LEAKAGE * HOLD_TIME / HOLD_CAPACITANCE ** 2
+    terms["hold_leak"] = follower_gain ** 2 * noise.collected_shot(HOLD_LEAKAGE, HOLD_TIME, HOLD_CAPACITANCE)
 
+    print(f"dark_out = {dark_out:.4f}")
     print(f"buffer_gain = {buffer_gain:.4f}")
     print(f"follower_gain = {follower_gain:.4f}")
+    for name in ahead:
+        print(f"{name}_low_mv = {1e3 * low[name] ** 0.5:.4f}")
+        print(f"{name}_mv = {1e3 * high_end[name] ** 0.5:.4f}")
     for name, value in terms.items():
         print(f"{name}_mv = {1e3 * value ** 0.5:.4f}")
-    read_mv = noise.total_mv(terms)
+    read_low_mv = noise.total_mv(dict(terms, **low))
+    read_mv = noise.total_mv(dict(terms, **high_end))
     print(f"conversion_uv_per_e = {1e6 * conversion:.4f}")
+    print(f"read_low_mv = {read_low_mv:.4f}")
     print(f"read_mv = {read_mv:.4f}")
+    print(f"read_low_e = {noise.electrons(read_low_mv, conversion):.1f}")
     print(f"read_e = {noise.electrons(read_mv, conversion):.1f}")
 
 

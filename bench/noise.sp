@@ -26,10 +26,6 @@ cdetcom detcom 0 2p
 cdet in detcom 40f
 rdet in detcom 10g
 
-* CHARGE PROBE
-* A test current into IN, used only after the noise analysis, gives the conversion gain.
-iprobe detcom in dc 0 ac 0
-
 * DC-ONLY PATH
 * IN is held at DC through a huge inductor, open from 1 Hz up, so the loop through Cint works at every
 * analysed frequency while OUT sits at the dark level.
@@ -40,6 +36,11 @@ vhold hold 0 dc 0.5
 * The CTIA's current source holds its gate from reset, so its operating point comes from BP through a
 * DC-only path, open from 1 Hz up as the switch is while integrating.
 lbias @BIAS@ 1e15
+
+* FLOATING HOLD
+* An open SH2 leaves HOLD with no DC level, so a DC-only path from Y gives it the level that the sample
+* left, and HOLD floats on C2 from 1 Hz up, as it does while the column is read.
+lfloat xpix.y xpix.hold 1e15
 
 * PHASES
 vrst rst_src 0 dc 0
@@ -96,16 +97,6 @@ if mode = 1
   noise v(@OUTPUT@) vvref dec 20 1 10g 1
   setplot previous
   write @RAW@
-end
-
-* CONVERSION GAIN
-* While integrating, a current into IN reaches the column as I/(j w Cint) times the gain after OUT, so
-* the transimpedance at 50 kHz, inside the loop and CDS bands, gives the column volts per electron.
-if mode = 2
-  alter iprobe ac = 1
-  ac lin 1 50k 50k
-  let transimpedance = mag(v(col))
-  echo "transimpedance = $&transimpedance"
 end
 .endc
 .end

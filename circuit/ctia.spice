@@ -16,7 +16,7 @@ xm3 OUT CP NP VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps
 xm4 NP BPS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4 uA source, four times xmp0, gate held from reset
 
 * SWITCHES
-xbs BPS RST BP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ samples BP onto xm4 in reset, so the bias chain's noise stays out of the frame
+xbs BPS RST BP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ samples BP onto xm4 in reset, so the bias chain is quiet at xm4 in the frame but not at the cascode gates CN and CP
 xaz OUT RST IN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ auto-zero, minimum size for low injection
 xpre P RST VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ preset of the far plate
 xfbn P FB OUT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ feedback gate, wide and short for conduction

@@ -115,12 +115,12 @@ def total_mv(terms_v2):
 ELECTRON = 1.602176634e-19
 
 
-def conversion_gain(transimpedance, frequency):
-    """Column volts per electron at the integrator, from |V(col)/I(in)| at a frequency where the integrator
-    is an ideal 1/(j w Cint): one electron gives q/Cint, so the gain is q * 2 pi f * |Z|."""
-    if not (math.isfinite(transimpedance) and transimpedance > 0 and math.isfinite(frequency) and frequency > 0):
-        raise MeasureError(f"bad transimpedance {transimpedance} or frequency {frequency}")
-    return ELECTRON * 2 * math.pi * frequency * transimpedance
+def collected_shot(current, time, capacitance):
+    """Variance of the voltage on a capacitor that collects the shot noise of a current over a time: the
+    charge's count has the variance of its mean, q I T."""
+    if not all(math.isfinite(value) and value > 0 for value in (current, time, capacitance)):
+        raise MeasureError(f"bad current {current}, time {time} or capacitance {capacitance}")
+    return ELECTRON * current * time / capacitance ** 2
 
 
 def electrons(read_mv, volts_per_electron):

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.noise import (BOLTZMANN, ELECTRON, MeasureError, cds_transfer, cds_variance, conversion_gain, device_spectra,
+from measure.noise import (BOLTZMANN, ELECTRON, MeasureError, cds_transfer, cds_variance, collected_shot, device_spectra,
                            electrons, group, ktc, pixel_devices, pixel_terms, read_raw, total_mv, variance)
 
 FREQUENCY = np.logspace(0, 11, 2201)
@@ -111,23 +111,9 @@ def test_truncated_raw_fails():
         read_raw(text.rsplit("\n", 3)[0])
 
 
-def test_conversion_gain_of_an_integrator():
-    # 12 fF followed by a gain of 0.44: one electron moves the column by 0.44 * 13.35 uV.
-    frequency, capacitance, gain = 50e3, 12e-15, 0.44
-    transimpedance = gain / (2 * math.pi * frequency * capacitance)
-    assert conversion_gain(transimpedance, frequency) == pytest.approx(gain * ELECTRON / capacitance, rel=1e-9)
-    assert conversion_gain(transimpedance, frequency) == pytest.approx(5.874e-6, rel=1e-3)
-
-
 def test_electrons_of_a_column_noise():
     assert electrons(0.80, 0.44 * 13.35e-6) == pytest.approx(136.2, rel=1e-3)
     assert electrons(0.40, 0.44 * 13.35e-6) == pytest.approx(68.1, rel=1e-3)
-
-
-@pytest.mark.parametrize("transimpedance, frequency", [(0.0, 50e3), (-1e6, 50e3), (1e6, 0.0), (float("nan"), 50e3)])
-def test_bad_conversion_input_fails(transimpedance, frequency):
-    with pytest.raises(MeasureError):
-        conversion_gain(transimpedance, frequency)
 
 
 @pytest.mark.parametrize("read_mv, gain", [(-0.1, 5e-6), (0.8, 0.0), (float("nan"), 5e-6), (0.8, float("inf"))])
@@ -168,3 +154,19 @@ def test_flat_pixel_without_a_known_net_or_subcircuit_fails():
         pixel_devices(FLAT_PIXEL.replace(".subckt pixel", ".subckt other"))
     with pytest.raises(MeasureError):
         pixel_devices(FLAT_PIXEL.replace("X1 xctia_p RST VREF VSS sky130_fd_pr__nfet_01v8", "X1 xctia_p RST VREF VSS mystery"))
+
+
+def test_collected_shot_is_the_count_variance_over_c_squared():
+    current, time, capacitance = 5e-12, 7.6e-6, 100e-15
+    count = current * time / ELECTRON
+    expected = count * ELECTRON ** 2 / capacitance ** 2
+    assert collected_shot(current, time, capacitance) == pytest.approx(expected, rel=1e-9)
+    assert collected_shot(2 * current, time, capacitance) == pytest.approx(2 * expected, rel=1e-9)
+    assert collected_shot(current, time, 2 * capacitance) == pytest.approx(expected / 4, rel=1e-9)
+
+
+@pytest.mark.parametrize("current, time, capacitance", [(0, 1e-6, 1e-13), (1e-12, -1e-6, 1e-13),
+                                                        (1e-12, 1e-6, float("nan")), (1e-12, 1e-6, 0)])
+def test_bad_collected_shot_input_fails(current, time, capacitance):
+    with pytest.raises(MeasureError):
+        collected_shot(current, time, capacitance)
