@@ -28,7 +28,7 @@ build/layout/%.gds: layout/%.tcl
 # CROSSINGS
 # Each block's shortest bench once at the four crossings, outside CI.
 CROSSING_CORNERS := ss_cold_1v9,ff_hot_1v7,ss_cold_1v7_low_rc,ff_hot_1v9_high_rc
-CROSSING_BENCHES := ctia buffer inl vref noise offset channel
+CROSSING_BENCHES := ctia buffer inl vref noise memory offset channel
 
 crossings: rtl layout
 	signoff sim crossings/teapix_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS)

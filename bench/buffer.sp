@@ -86,11 +86,11 @@ print pm_deg
 
 * SH2 SETTLING
 * C2 starts at one end of the X range while the buffer follows the new level, then SH2
-* closes for the 200 ns of the frame. RSEL closes two clocks ahead of it, as in the frame,
-* so the column has settled on the held level and the buffer restores C2 while SH2 samples.
-* A second, 1 us sample gives the settled level.
-alter @vrsel[pwl] = [ 0 0 1.8u 0 1.801u $&supply 3.3u $&supply ]
-alter @vsh2[pwl] = [ 0 0 0.5u 0 0.501u $&supply 1.5u $&supply 1.501u 0 2u 0 2.001u $&supply 2.2u $&supply 2.201u 0 2.3u 0 2.301u $&supply 3.3u $&supply ]
+* closes for the 400 ns of the frame. RSEL closes with it, as in the frame, so the buffer
+* also restores the charge that the follower takes from C2. A second, 1 us sample gives the
+* settled level.
+alter @vrsel[pwl] = [ 0 0 2u 0 2.001u $&supply 3.5u $&supply ]
+alter @vsh2[pwl] = [ 0 0 0.5u 0 0.501u $&supply 1.5u $&supply 1.501u 0 2u 0 2.001u $&supply 2.4u $&supply 2.401u 0 2.5u 0 2.501u $&supply 3.5u $&supply ]
 let run = 0
 while run < 8
   let k = run - 4 * floor(run / 4)
@@ -100,9 +100,9 @@ while run < 8
     let start = level[3]
   end
   alter @vin[pulse] = [ $&start $&dc_level 1.5u 2n 2n 10u 20u ]
-  tran 1n 3.3u
-  meas tran sampled find v(hold) at=2.199u
-  meas tran settled find v(hold) at=3.299u
+  tran 1n 3.5u
+  meas tran sampled find v(hold) at=2.399u
+  meas tran settled find v(hold) at=3.499u
   let error = max(error, abs(sampled - settled))
   let run = run + 1
 end

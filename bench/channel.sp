@@ -77,7 +77,7 @@ vsh1 sh1_s 0 pwl(0 0 {tsupply} {vdd} {tframe+6*tclk} {vdd} {tframe+6*tclk+tedge}
 + {tframe+28*tclk+5n} 0 {tframe+28*tclk+5n+tedge} {vdd})
 rsh1 sh1_s sh1 1k
 vsh2 sh2_s 0 pwl(0 0 {tsupply} {vdd} {tframe} {vdd} {tframe+tedge} 0
-+ {tframe+24*tclk} 0 {tframe+24*tclk+tedge} {vdd} {tframe+26*tclk} {vdd} {tframe+26*tclk+tedge} 0)
++ {tframe+22*tclk} 0 {tframe+22*tclk+tedge} {vdd} {tframe+26*tclk} {vdd} {tframe+26*tclk+tedge} 0)
 rsh2 sh2_s sh2 1k
 vrsel rsel_s 0 pwl(0 0 {tsupply} {vdd} {tframe} {vdd} {tframe+tedge} 0
 + {tframe+22*tclk} 0 {tframe+22*tclk+tedge} {vdd})
@@ -114,6 +114,15 @@ let supply_ua = -supply_a*1e6
 let bias_ua = (ctia_a+buf_a+col_a+cmp_a)*1e6
 let power_uw = vdd_avg*(supply_ua+bias_ua)
 print supply_ua bias_ua power_uw
+
+* HELD COLUMN AT THE NEXT RESET
+* The column a clock before the next frame's reset and at the start of the ramp, four clocks later
+let held_s = frame_s + 27 * clock_s
+let next_s = frame_s + 32 * clock_s
+meas tran col_held find v(col) at=$&held_s
+meas tran col_next find v(col) at=$&next_s
+let held_move_mv = 1e3 * (col_next - col_held)
+print held_move_mv
 
 * FRAME CONSTANTS FOR THE POST SCRIPT
 let clock_ns = clock_s*1e9

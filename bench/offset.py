@@ -284,9 +284,7 @@ def frame(session, comparator):
     comparator.wait_until(start + 6)
     session.set(vsh1c=0)
     comparator.wait_until(start + 22)
-    session.set(vrselc=1)
-    comparator.wait_until(start + 24)
-    session.set(vsh2c=1)
+    session.set(vrselc=1, vsh2c=1)
     comparator.wait_until(start + 26)
     session.set(vsh2c=0)
 

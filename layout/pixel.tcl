@@ -88,8 +88,8 @@ set devices {
     xsh2p   pfet_01v8_lvt 2    0.35 1 t  0    Y      HOLD    SH2B
     xinvsp  pfet_01v8     0.84 0.15 1 t  0    VDD    SH2B    SH2
     xsf     nfet_01v8_lvt 2.5  0.5  4 t  1.6  SFS    VDD     HOLD
-    xaz     nfet_01v8     0.42 0.15 1 t  0    IN     OUT     RST
     xpre    nfet_01v8     0.42 0.15 1 t  0    VREF   P       RST
+    xaz     nfet_01v8     0.42 0.15 1 t  0    IN     OUT     RST
     xfbn    nfet_01v8_lvt 2    0.15 1 t  0    OUT    P       FB
     xsh1    nfet_01v8_lvt 0.42 0.15 1 t  0    VCL    X       SH1
     xsh2n   nfet_01v8_lvt 1    0.15 1 t  0    Y      HOLD    SH2
@@ -98,10 +98,12 @@ set devices {
 
 # Tracks from the bottom of the channel up. Nets on one track must not overlap. Where a top-row stub
 # passes a bottom-row stub, its net's track lies above the other's. BPS, the held gate of xm4, is the
-# topmost track and spans only xbs and xm4, so that no moving net runs beside it.
+# topmost track and spans only xbs and xm4, so that no moving net runs beside it. HOLD shares the top
+# track, so that its stubs from the top row stay short and no stub of X, Y or OUT runs beside them.
+# IN has no track. Its two tracks are left empty so that the channel keeps its height.
 set tracks {
-    {BP} {CN} {COL} {HOLD} {IB_BUF} {IB_CTIA} {IN} {NN} {RSEL} {TAIL} {VCL} {CP} {SH2B} {Y} {SH2} {NP}
-    {P} {X} {RST} {VREF} {OUT} {SH1} {FB} {FBB} {D1} {SFS} {BPS}
+    {BP} {CN} {COL} {} {IB_BUF} {IB_CTIA} {} {NN} {RSEL} {TAIL} {VCL} {CP} {SH2B} {Y} {SH2} {NP}
+    {P} {X} {RST} {VREF} {OUT} {SH1} {FB} {FBB} {D1} {SFS} {BPS HOLD}
 }
 set index 0
 foreach group $tracks {
@@ -112,8 +114,10 @@ set top_diff [grid [expr {$channel_base + ($index - 1) * $track_pitch + 5.1}]]
 
 # DEVICES
 # Gate fingers are joined by a metal1 bar on their contacts, on the channel side. A diode joins its
-# drain stripes to that bar. A terminal on the row's rail runs its stripe into the rail.
+# drain stripes to that bar. A terminal on the row's rail runs its stripe into the rail. IN, the
+# integrator's virtual ground, takes no stub: each of its terminals is lifted to metal4 by a via stack.
 set stubs {}
+set lifted {}
 array set last_stripe {b 0.0 t 0.0}
 set pmos_left 1e9
 set pmos_right -1e9
@@ -156,6 +160,9 @@ foreach {name type w l nf row first source drain gate} $devices {
             r m1 [expr {$x - 0.115}] [lindex $rail_vss 0] [expr {$x + 0.115}] [expr {$stripe_low + 0.1}]
         } elseif {($row == "t" && $net == "VDD")} {
             r m1 [expr {$x - 0.115}] [expr {$stripe_high - 0.1}] [expr {$x + 0.115}] [expr {$top_diff + 1.3}]
+        } elseif {$net == "IN"} {
+            via1 $x $via_y
+            lappend lifted [list $x $via_y]
         } else {
             via1 $x $via_y
             lappend stubs [list $net $x $via_y]
@@ -173,12 +180,20 @@ foreach {name type w l nf row first source drain gate} $devices {
     set gate_x [expr {$first - 0.56}]
     set pad [expr {max(0.145, $l / 2.0 - 0.02)}]
     r m1 [expr {$gate_x - 0.13}] $bar_low [expr {max($first + ($nf - 0.5) * $pitch + $pad, $first + $nf * $pitch + 0.115)}] $bar_high
-    if {$gate != $drain} {
+    if {$gate == "IN"} {
+        # IN is lifted from the middle of the bar, away from the stubs at either end
+        set x [expr {$first + $nf / 2 * $pitch}]
+        set y [expr {($bar_low + $bar_high) / 2.0}]
+        r m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+        r m2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+        r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        lappend lifted [list $x [expr {($bar_low + $bar_high) / 2.0}]]
+    } elseif {$gate != $drain} {
         via1 $gate_x [expr {($bar_low + $bar_high) / 2.0}]
         lappend stubs [list $gate $gate_x [expr {($bar_low + $bar_high) / 2.0}]]
     }
     set last_stripe($row) [expr {$first + $nf * $pitch}]
-    if {$name == "xaz"} { set split [expr {$first - 0.9}] }
+    if {$name == "xpre"} { set split [expr {$first - 0.9}] }
 }
 set width [expr {max($last_stripe(b), $last_stripe(t)) + 1.1}]
 
@@ -311,7 +326,18 @@ place cap_mim_m3_2 [expr {$x2 - 2.275}] $y2 flipped w 3.6 l 14
 r m4 12.4 0.0 13.1 [expr {$y2 - 7.0}]
 via3 12.75 0.3
 drop_vss 12.75
-drop HOLD 19.6
+# HOLD rises from the plate to the top track in the gap between the stubs of xmp1 and xmpc, beside
+# the narrowed join of X. VSS metal4 covers the plate's margin, where it would see Catt's top plate.
+r m3 18.1 [expr {$y2 + 6.5}] 18.7 [expr {$track_y(HOLD) + 0.3}]
+drop HOLD 18.4
+r m4 19.0 [expr {$y2 - 6.65}] 20.03 [expr {$y2 + 7.8}]
+
+# A VSS wall of metal3 and metal4 between the plate and the riser of X, hung from that cover
+r m4 19.0 [expr {$y2 + 7.2}] 21.95 [expr {$y2 + 7.8}]
+r m4 21.35 [expr {$y2 + 1.0}] 21.95 [expr {$y2 + 7.8}]
+r m3 21.35 [expr {$y2 + 1.0}] 21.95 [expr {$y2 + 6.4}]
+via3 21.65 [expr {$y2 + 1.5}]
+via3 21.65 [expr {$y2 + 5.9}]
 
 # CL and C1
 set x1 30.0
@@ -324,7 +350,7 @@ r m3 31.6 0.0 32.4 [expr {$y1 - 6.5}]
 drop_vss 32.0
 
 # X joins the two upper plates above the stacks, clear of the held bias at the left
-r m5 15.35 19.0 18.79 26.2
+r m5 15.35 19.0 16.95 26.2
 r m5 27.35 19.0 30.79 26.2
 r m5 15.35 24.6 30.79 26.2
 via4 22.7 25.4
@@ -333,15 +359,49 @@ r m3 22.4 $track_y(X) 23.0 25.7
 drop X 22.7
 
 # Cint
-set x3 40.0
+# Mirrored, so that its top plate faces the IN riser and its bottom plate P drops to its track at the
+# far side.
+set x3 39.5
 set y3 15.5
-place cap_mim_m3_1 $x3 $y3 w 2.3 l 2.3
-r m4 35.2 [expr {$track_y(IN) - 0.3}] 35.8 15.3
-r m4 35.2 14.7 38.6 15.3
-via3 35.5 $track_y(IN)
-drop IN 35.5
-r m3 41.5 [expr {$track_y(P) - 0.3}] 42.5 [expr {$track_y(P) + 0.3}]
-drop P 42.15
+place cap_mim_m3_1 $x3 $y3 flipped w 2.3 l 2.3
+drop P 37.2
+
+# IN ROUTE AND SHIELD
+# IN runs on metal4 from the lifted gate of xm1 along the VSS rail, and up beside Cint to the lifted
+# source of xaz, over a VSS floor of metal3 and between VSS walls of metal4, so that no channel net,
+# HOLD least of all, sees IN. 1 fF from HOLD to IN carries about 3 % of a frame into the next.
+foreach point $lifted {
+    lassign $point x y
+    via2 $x $y
+    via3 $x $y
+}
+lassign [lindex [lsort -real -index 0 $lifted] 0] gate_x gate_y
+lassign [lindex [lsort -real -index 0 $lifted] end] riser_x riser_y
+set route_y 1.2
+r m4 [expr {$gate_x - 0.3}] [expr {$route_y - 0.3}] [expr {$gate_x + 0.3}] [expr {$gate_y + 0.3}]
+r m4 [expr {$gate_x - 0.3}] [expr {$route_y - 0.3}] [expr {$riser_x + 0.3}] [expr {$route_y + 0.3}]
+r m4 [expr {$riser_x - 0.3}] [expr {$route_y - 0.3}] [expr {$riser_x + 0.3}] [expr {$riser_y + 0.3}]
+r m4 [expr {$x3 + 1.0}] [expr {$y3 - 0.3}] $riser_x [expr {$y3 + 0.3}]
+
+# floor
+set wall_top [expr {$riser_y - 1.0}]
+r m3 [expr {$gate_x - 1.0}] 0.0 [expr {$riser_x + 1.8}] [expr {$gate_y - 0.6}]
+r m3 [expr {$gate_x + 0.6}] 0.0 [expr {$riser_x + 1.8}] [expr {$route_y + 1.8}]
+r m3 [expr {$riser_x - 1.6}] 0.0 [expr {$riser_x + 1.8}] [expr {$riser_y - 0.7}]
+drop_vss [expr {$riser_x + 1.2}]
+
+# walls, each tied to the floor at both ends
+set wall_low [expr {$route_y + 0.6}]
+r m4 [expr {$gate_x + 0.6}] $wall_low [expr {$riser_x - 0.6}] [expr {$wall_low + 0.6}]
+via3 [expr {$gate_x + 0.9}] [expr {$wall_low + 0.3}]
+r m4 [expr {$riser_x - 1.2}] $wall_low [expr {$riser_x - 0.6}] [expr {$y3 - 0.9}]
+r m4 [expr {$riser_x - 1.2}] [expr {$y3 + 0.9}] [expr {$riser_x - 0.6}] $wall_top
+r m4 [expr {$riser_x + 0.6}] 0.0 [expr {$riser_x + 1.2}] $wall_top
+foreach x [list [expr {$riser_x - 0.9}] [expr {$riser_x + 0.9}]] {
+    foreach y [list [expr {$wall_low + 0.3}] [expr {$y3 - 1.2}] [expr {$y3 + 1.2}] [expr {$wall_top - 0.3}]] {
+        via3 $x $y
+    }
+}
 
 # PORTS
 proc pin {net layer x1 y1 x2 y2} {
@@ -349,7 +409,8 @@ proc pin {net layer x1 y1 x2 y2} {
     label $net c $layer
     port make
 }
-foreach net {IN VREF VCL IB_CTIA IB_BUF RST FB SH1 SH2 RSEL COL} {
+pin IN metal4 [expr {$gate_x - 0.1}] [expr {$gate_y - 0.1}] [expr {$gate_x + 0.1}] [expr {$gate_y + 0.1}]
+foreach net {VREF VCL IB_CTIA IB_BUF RST FB SH1 SH2 RSEL COL} {
     set x [lindex $track_span($net) 0]
     pin $net metal1 [expr {$x + 0.05}] [expr {$track_y($net) - 0.1}] [expr {$x + 0.25}] [expr {$track_y($net) + 0.1}]
 }
