@@ -16,14 +16,4 @@ xbround L_ROUND VSS VSS VDD VDD ROUND sky130_fd_sc_hd__buf_2
 xbcal L_CAL VSS VSS VDD VDD CAL sky130_fd_sc_hd__buf_2
 xbdone L_DONE VSS VSS VDD VDD CAL_DONE sky130_fd_sc_hd__buf_2
 
-* estimated wire loads to the comparator
-cw5 TRIM5 VSS 5f
-cw4 TRIM4 VSS 5f
-cw3 TRIM3 VSS 5f
-cw2 TRIM2 VSS 5f
-cw1 TRIM1 VSS 5f
-cw0 TRIM0 VSS 5f
-cwround ROUND VSS 5f
-cwcal CAL VSS 5f
-cwdout L_DOUT VSS 2f
 .ends
