@@ -28,14 +28,15 @@ cdet in detcom 40f
 rdet in detcom 10g
 
 * PHASES
-* The inl bench's frame: reset to 0.5 us, FB 5 ns later, SH1 open from 0.6 us, SH2 falling 2.0 us after.
+* The inl bench's frame: reset to 0.5 us, FB 5 ns later, SH1 open from 0.6 us, SH2 closed with RSEL
+* from 2.2 us and falling 2.0 us after SH1.
 vrst rst_src 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
 rrst rst_src rst 1k
 vfb fb_src 0 pwl(0 0 0.505u 0 0.506u {vdd})
 rfb fb_src fb 1k
 vsh1 sh1_src 0 pwl(0 {vdd} 0.6u {vdd} 0.601u 0)
 rsh1 sh1_src sh1 1k
-vsh2 sh2_src 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0 2.4u 0 2.401u {vdd} 2.6u {vdd} 2.601u 0)
+vsh2 sh2_src 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0 2.2u 0 2.201u {vdd} 2.6u {vdd} 2.601u 0)
 rsh2 sh2_src sh2 1k
 vrsel rsel_src 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0 2.2u 0 2.201u {vdd})
 rrsel rsel_src rsel 1k
