@@ -4,7 +4,7 @@ teapix trim: the trim array alone, code steps into two held loads and the bias a
 vsup vdd 0 pwl(0 0 300n {vdd})
 
 * TRIM BIAS
-* The preamp's sink: six times IB from twelve 1 um x 1 um NMOS units, mirrored from two. IB
+* The preamp's sink: nine times IB from eighteen 1 um x 1 um NMOS units, mirrored from two. IB
 * rises with the supply, as an on-chip bias does.
 bib vdd ib i = 1u * v(vdd) / {vdd}
 xib1 ib ib 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -21,6 +21,12 @@ xnu9 itrim ib 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.5
 xnu10 itrim ib 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnu11 itrim ib 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnu12 itrim ib 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnu13 itrim ib 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnu14 itrim ib 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnu15 itrim ib 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnu16 itrim ib 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnu17 itrim ib 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnu18 itrim ib 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LOADS
 * Both load nodes are held at the preamp's output level through 1 kOhm. Each source reads the

@@ -5,7 +5,10 @@
 * current at their gate voltage with a sixteenth of their gate area per unit of current. A diode
 * of the units' own size tracks exactly but would double the gate on ITRIM, and one of 1 um length
 * moved the unit current by 25 % between the corners.
-xd1 ITRIM ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four units each, 40 on six times IB
+* The count sets the unit current, about 70 nA at tt. The diodes' ratio to the units is lowest at
+* ff and -40 C, where the pair's gm is high, so the span is least there: 30 mV with 32 diodes,
+* against 23.9 mV with 40.
+xd1 ITRIM ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four units each, 32 on nine times IB
 xd2 ITRIM ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd3 ITRIM ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd4 ITRIM ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -37,14 +40,6 @@ xd29 ITRIM ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 
 xd30 ITRIM ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd31 ITRIM ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd32 ITRIM ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd33 ITRIM ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd34 ITRIM ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd35 ITRIM ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd36 ITRIM ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd37 ITRIM ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd38 ITRIM ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd39 ITRIM ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd40 ITRIM ITRIM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * COMPLEMENTS
 xitrim5n TRIM5B TRIM5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
@@ -69,7 +64,7 @@ xiroundp ROUNDB ROUND VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as
 * the load node does, and the line's wiring does not load the preamp. Each load sees one switch
 * drain per bit whatever the code.
 * The 31 to 32 step moves 63 units, so its random part is sqrt(63) unit spreads, in LSB. Each
-* unit is 0.42 um x 16 um (6.72 um2) at about 57 nA at tt: the kit's 5.86 mV um threshold
+* unit is 0.42 um x 16 um (6.72 um2) at about 70 nA at tt: the kit's 5.86 mV um threshold
 * coefficient gives 2.26 mV, so the unit spread is about 2 % and the step's random part about
 * 0.15 LSB rms. 120 such units in one mismatch draw at tt spread 1.7 %.
 

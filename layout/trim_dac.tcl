@@ -36,7 +36,7 @@ proc place {type x y args} {
 # outer contact on VDD and its inner contact on its bit line, except the diodes and dummies, whose
 # inner contact is tied to their own gate. The right column sits half a row higher, so that the
 # drain stubs of a row never meet in the channel. Rows from the bottom: the rounding unit beside a
-# dummy, 32 rows of units and one row of dummies. Above them 10 rows hold four diodes each, the
+# dummy, 32 rows of units and one row of dummies. Above them 8 rows hold four diodes each, the
 # inner two with their sources on a VDD strip in the middle.
 set unit_l 16
 set diode_l 4
@@ -140,7 +140,7 @@ for {set row 0} {$row < 34} {incr row} {
 
 # DIODES
 set middle [expr {($bit_x(D5) + $bit_x(DR)) / 2.0}]
-set diode_rows 10
+set diode_rows 8
 for {set row 34} {$row < 34 + $diode_rows} {incr row} {
     foreach column {0 1} {
         set y [expr {$array_base + $row * $pitch + $column * $half}]
