@@ -29,8 +29,8 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
 
 # CROSSINGS
-# Each block's shortest bench once at the four crossings, outside CI.
-CROSSING_CORNERS := ss_cold_1v9,ff_hot_1v7,ss_cold_1v7_low_rc,ff_hot_1v9_high_rc
+# Each block's shortest bench once at the five crossings, outside CI.
+CROSSING_CORNERS := ss_cold_1v9,ff_hot_1v7,ss_cold_1v7_low_rc,ff_hot_1v9_high_rc,ff_cold_1v7_high_rc
 CROSSING_BENCHES := ctia buffer inl vref noise memory offset channel
 
 crossings: rtl layout

@@ -4,7 +4,7 @@
 * IB is pushed in from VDD and terminated here. Every NMOS current is a count of one 1 um x 1 um
 * unit, so the ratios hold at every corner, and the small gate area lets IB charge the node within
 * the supply ramp. The tail diode is fed twice IB, so that its gate follows the supply ramp down
-* instead of coupling up with it, and the trim array's diodes nine times IB, so that their 3.7 pF
+* instead of coupling up with it, and the trim array's diodes nine times IB, so that their 3.6 pF
 * of gate settles before the search starts.
 xib1 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reference, two units
 xib2 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
