@@ -271,3 +271,40 @@ SH1 is now that LVT device, in circuit/pixel.spice, in the ctia bench's pixel lo
 The change of model moves every seed's draw, because the extracted pixel lists its devices in another order and the LVT model draws its own parameters, so seed 38 of the new runs is another part. A rerun of the old extracted netlist with seed 38 at slow_cold (signoff's header, netlist and ngspice settings, run outside signoff) gave the recorded -0.67 clocks and code 46 again. With only SH1's model changed in that netlist the draws of the other devices moved too (pre-trim offset -8.1 mV against 12.5 mV), so the old part could not be run with the new clamp. The new 40-seed runs (doc/offset_seeds.rst) are the evidence: every seed keeps at least one clock at every corner.
 
 Before this was found the offset bench took its gain and settling tests about the column level of the end of calibration. On seed 38 at slow_cold the column had fallen 11 mV by the settling test, so one decision read wrong and the gain read 9.17 against 8.60. The bench now takes both tests about the column as it is when each starts.
+
+Memory from one frame to the next
+---------------------------------
+
+The first drawing of the pixel coupled HOLD to IN by 1.16 fF and to X by 1.56 fF. When SH2 closed at clock 24, HOLD jumped from the last frame's held level to this frame's, and the charge landed on the integrator's virtual ground and on X, which floats from SH1's release. The 200 ns sample also left C2 short of its level by 1.1 to 1.8 mV after a step down (buffer bench). A dark frame after a 4.5 nA frame read 6.0, 4.5 and 8.5 mV above a dark frame after a dark one at tt, slow_cold and fast_hot, and a full-scale frame after a dark one 6.7, 4.5 and 8.9 mV below (memory bench, two frames in one transient, extracted pixel, first drawing).
+
+IN now runs on metal4 between VSS walls over a VSS floor on metal3, and HOLD runs on the top track beside BPS, away from IN and X. The couplings from IN fell to 0.026 fF to HOLD, 0.081 fF to RST and 0.15 fF to OUT, and HOLD keeps 0.36 fF to X (``signoff extract signoff/pixel.toml pixel``). SH2 now closes with RSEL at clock 22 and opens at clock 26, so the buffer settles C2 from the last frame's level and restores the follower's charge within a sample of 400 ns. The buffer bench's settling error is 0.001 mV, and the memory bench reads at most 0.26, 0.08 and 0.12 mV at tt, slow_cold and fast_hot. With the two-clock sample the new drawing still read -0.58 mV at fast_hot, and a six-clock sample gave 0.34 mV at tt, no better than four, so what is left comes from the remaining coupling to X.
+
+Closing SH2 at clock 1, while RST and SH1 still hold IN and X, also removed the memory (at most 0.17 mV), but it overwrites C2 when the next frame starts. The frame would then have to be read out before the next frame's reset, and the readout could no longer overlap the next integration. The time-delayed CDS of "A Low-Noise and High-Integration Readout IC with Pixel-Level Single-Ended CDS for Short-Wave Infrared Focal Plane Arrays" (section 3.1) is built for integrate-while-read, where the readout must only end before the next frame's SH2 closes, so that timing was not taken.
+
+The shield also took about 2 fF of IN's coupling to OUT and P away from beside Cint, so the column gain rose by about 13 % (full scale at tt from 223 to 257 mV in the memory bench), and the least column margin at slow_cold is now 54.0 mV (inl bench, ``signoff run signoff/pixel.toml``). OUT starts 83 to 114 mV above VREF at the three corners instead of about 150 mV above the schematic's start.
+
+Held column moved by the next reset
+-----------------------------------
+
+HOLD keeps 1.3 fF to Y, 0.67 fF to OUT and 0.36 fF to X, which all jump when the next frame's reset starts. The held column of a 3.0 nA frame moves by 2.7, 3.1 and 2.1 mV at tt, slow_cold and fast_hot from clock 27 to clock 32 (channel bench, held_move_mv), against 3.5 to 7.9 mV with the first drawing. The move is proportional to the frame's signal, so it acts as a gain error of about 1.6 % on a frame that is read after the next reset has started. No row judges it.
+
+Noise estimate's accounting
+---------------------------
+
+The noise bench weighted the spectrum at HOLD with the CDS transfer, but the first sample is the charge frozen on X by the fast clamp, which the buffer and SH2 do not filter. .noise gives no phase, so the two samples cannot be combined exactly. The bench now brackets the terms ahead of the SH1 sample between the CDS weight on HOLD's spectrum (both samples filtered) and on X's spectrum times the buffer gain (neither filtered), and the row takes the high end. The follower and column term is taken with SH2 open, HOLD floating on C2 through a DC-only path from Y, as while the column is read. C2's leakage shot noise over the hold is q I T / C^2, not twice that. OUT's level and the conversion gain come from a transient of a dark frame and a 0.1 nA frame, instead of an operating point at OUT = 0.45 V and a small-signal transimpedance at 50 kHz. The transient gives 4.84 uV/e- at fast_hot, 85 C, where the small-signal figure was 4.61 uV/e- at the same operating point. At fast_hot the estimate is 0.496 to 0.525 mV (before the shielding of IN, noise bench, extracted pixel), against 0.495 mV with the old accounting.
+
+The comment on xbs said that the bias chain's noise stays out of the frame. Sampling BP onto xm4 keeps it off xm4 only, and 135 to 144 uV of it still reaches the column through the cascode gates CN and CP. Quieting CN and CP in the same way is a change of topology and was not made in this revision.
+
+Trim span least at ff and -40 C
+-------------------------------
+
+The span is the trim unit current over the pair's gm. A DC scan of the preamp and trim array schematics over process, supply and temperature found it least at ff and -40 C, where the pair's gm/Id is near 11.9 /V against 10.3 /V at tt and 27 C, and where the ratio of the L 4 diodes to the L 16 units is also lowest (a unit current of 51 to 53 nA against 57 nA at tt). At ss and -40 C the ratio rises to 68 to 70 nA, so slow_cold is not the worst point. The offset bench read 23.9 mV at ff, 1.7 V and -40 C, where the locked corners read 29.1 to 33.3 mV (extracted, nominal). The array now has 32 diodes instead of 40, which raises the unit current by a quarter with no more bias current: 70.1, 80.7, 70.1 and 64.0 nA at tt, slow_cold, fast_hot and the worst point (trim bench, extracted). The nominal span is 30.0 mV at the worst point and 36.4, 34.8 and 41.7 mV at the locked corners, with LSBs of 0.97 to 1.34 mV. A larger sink in the preamp would have cost about 5 uW and put the channel over 110 uW, while the extra unit current costs 1.6 uW (channel power at tt 107.3 uW). The point is the crossing ff_cold_1v7_high_rc.
+
+The trim bench sank six times IB while the preamp sinks nine, so trim_dnl judged the array at about two thirds of its unit current. It now sinks nine times IB from eighteen units.
+
+Column source and logic interface drawn
+---------------------------------------
+
+The column mirror is one row of five W 8 L 2 units with the diode between the two outputs and a dummy at each end (187.9 um2, 11.2 fF of wiring). The interface is one row of the kit's cells with three tap cells (93.0 um2, 25.5 fF). The estimated wire loads of both schematics are gone. The column's comment said that the outputs were saturated from a 0.10 V column, but the sink current falls by 11.3 to 11.9 % from 0.65 V to 0.10 V (column bench, extracted). Most of that is output conductance, and below 0.15 V the units reach the edge of saturation. A fixed sink in the inl bench gave 0.36 % INL at slow_cold against 0.62 % with the drawn source (schematic column, first drawing of the pixel), so the source's share of the INL is about a quarter of a percent there. The row column_droop (at most 15 %) holds it.
+
+With the interface extracted flat, the offset deck's inv_1 load on DOUT had lost its definition, which had come with the interface's schematic, and every offset run stopped on an unknown subcircuit. The kit inverters that load DOUT and CAL_DONE in the offset and channel benches are now listed cells, extracted from the kit's own layouts.
