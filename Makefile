@@ -37,8 +37,10 @@ crossings: rtl layout
 	signoff sim crossings/teapix_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS)
 
 # OFFSET SEEDS
-# The offset bench with 40 mismatch seeds at each locked corner, outside CI, and the recorded table.
+# The offset bench with 40 mismatch seeds at each locked corner, and at the trim span's worst point, a
+# crossing, outside CI, and the recorded table.
 SEED_CORNERS := tt slow_cold fast_hot
+SPAN_WORST := ff_cold_1v7_high_rc
 SEEDS := 40
 
 offset-seeds: rtl layout
@@ -46,8 +48,11 @@ offset-seeds: rtl layout
 		echo "== offset, $(SEEDS) seeds at $$corner"; \
 		signoff sim signoff/teapix.toml offset --samples $(SEEDS) --corner $$corner --out build/signoff/seeds-$$corner -j $(JOBS); \
 	done
+	@echo "== offset, $(SEEDS) seeds at $(SPAN_WORST)"
+	signoff sim crossings/teapix_crossings.toml offset --samples $(SEEDS) --corner $(SPAN_WORST) --out build/signoff/seeds-$(SPAN_WORST) -j $(JOBS)
 	$(PYTHON) measure/seeds.py --seeds $(SEEDS) --output doc/offset_seeds.rst \
-		$(foreach corner,$(SEED_CORNERS),$(corner)=build/signoff/seeds-$(corner))
+		$(foreach corner,$(SEED_CORNERS),$(corner)=build/signoff/seeds-$(corner)) \
+		crossings/teapix_crossings.toml:$(SPAN_WORST)=build/signoff/seeds-$(SPAN_WORST)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

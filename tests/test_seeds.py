@@ -147,6 +147,20 @@ def test_writes_the_table(corner, tmp_path):
     assert "Offset over 2 mismatch seeds" in output.read_text()
 
 
+def test_a_crossing_names_its_own_configuration(corner, tmp_path):
+    output = tmp_path / "seeds.rst"
+    main(["--seeds", "2", "--output", str(output), f"crossings/teapix_crossings.toml:tt={corner}"])
+    assert "signoff sim crossings/teapix_crossings.toml offset --samples 2 --corner tt" in output.read_text()
+    main(["--seeds", "2", "--output", str(output), f"tt={corner}"])
+    assert "signoff sim signoff/teapix.toml offset --samples 2 --corner tt" in output.read_text()
+
+
+@pytest.mark.parametrize("run", ["tt", "crossings/teapix_crossings.toml:=folder", "tt="])
+def test_a_garbled_run_fails(run, tmp_path):
+    with pytest.raises(SeedError, match="CORNER=FOLDER"):
+        main(["--seeds", "2", "--output", str(tmp_path / "seeds.rst"), run])
+
+
 def test_missing_netlists_fail(corner):
     for path in (corner / "netlists").iterdir():
         path.unlink()
