@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification and the locked rows before design work, by reading only. Each finding below gave a change to the plan, and each change has a bench figure that shows it. A second review of the plan added case S1. Status is what the benches of this revision show, and names the run. The review of the first cut (F1 to F6), the review of the changes made for it (A1 and A2), the review of the later change to the trim array (A3) and the review of the change to the preamp's load (A4) follow.
+The plan was reviewed against the specification and the locked rows before design work, by reading only. Each finding below gave a change to the plan, and each change has a bench figure that shows it. A second review of the plan added case S1. Status is what the benches of this revision show, and names the run. The review of the first cut (F1 to F6), the review of the changes made for it (A1 and A2), the review of the later change to the trim array (A3), the review of the change to the preamp's load (A4) and the review of the drawn core (G1 to G8) follow.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ The plan was reviewed against the specification and the locked rows before desig
      - At slow_cold the two thresholds of a standard transmission gate add to more than 1.7 V, so FB and SH2 are off between about 0.87 and 1.2 V.
      - LVT transmission gates, wide and short.
      - buffer bench: SH2 settling error from both directions; ctia bench: FB resistance over OUT
-     - fixed: FB resistance at most 5.0 kOhm and SH2 settling error at most 0.071 mV over the three corners (ctia and buffer benches, schematic)
+     - fixed: FB resistance at most 5.04 kOhm (slow_cold) and SH2 settling error at most 0.001 mV over the three corners with the four-clock sample of G1 (ctia and buffer benches in the CI run on d9accfa, schematic). The two-clock sample before G1 left 1.13 to 1.83 mV after the step down
    * - R4
      - blocks rows
      - A sign-only search leaves the residual anywhere in one LSB, and with the common-mode term it reaches 1.6 to 2.1 mV.
@@ -42,7 +42,7 @@ The plan was reviewed against the specification and the locked rows before desig
      - With the diode loads in weak inversion the preamp gain is about 1.3, so the latch offset and noise reach the input four times larger.
      - NMOS bleed sinks carry most of each branch current, leaving the diodes near 1.5 uA.
      - offset bench: preamp gain
-     - superseded by F1: the bleeds starved the diodes under mismatch and were removed. The diode plus cross-coupled load gives 3.28 at tt, 3.64 at slow_cold and 2.96 at fast_hot (offset bench, extracted comparator core), below 4, on the pending list as preamp_gain
+     - superseded by F1 and A4: the bleeds starved the diodes under mismatch and were removed, and the resistor-set load of A4 gives 6.98, 8.42 and 5.52 at the reset level at tt, slow_cold and fast_hot (row preamp_gain met, offset bench in the CI run on d9accfa, extracted comparator core)
    * - R6
      - blocks a row
      - While integrating, IN has no DC path but the 10 GOhm shunt, so an operating point leaves M1 off and a loop probe or .noise measures a dead stage.
@@ -54,7 +54,7 @@ The plan was reviewed against the specification and the locked rows before desig
      - With low capacitance Cint is 9.9 fF and OUT integrates for 2.2 us, so OUT and X pass their windows at 1.7 V.
      - VREF 0.40 V, SH1 one clock after FB, AZ at minimum length, OUT-to-X gain near 0.5.
      - inl bench: node margins
-     - fixed: every node keeps its window at the three corners and the four crossings, the least margin 56.9 mV at the column at slow_cold (inl bench, extracted pixel with the LVT clamp, see F4)
+     - fixed at the three corners: every node keeps its window, the least margin 54.0 mV at the column at slow_cold (inl bench in the CI run on d9accfa, extracted pixel and column). At the crossing ff_hot_1v7 the full-scale column comes 48.5 mV below the window's top (``make crossings``, see F4)
    * - R8
      - degrades margin
      - The noise budget left out the input device flicker noise, the follower flicker noise, the detector shunt and leakage.
@@ -78,13 +78,13 @@ The plan was reviewed against the specification and the locked rows before desig
      - Two 100 fF MIM squares do not fit side by side in 15 um with the bottom-plate spacing.
      - 100 fF capacitors drawn as strips over both MIM layers.
      - pixel layout DRC
-     - not built yet (the pixel layout is on the pending list)
+     - fixed: the 100 fF capacitors are strips on both MIM layers, stacked in pairs, and the pixel passes DRC and LVS (``signoff run signoff/pixel.toml`` in the CI run on d9accfa). The pixel is 1465.5 um2, about 53 um x 27.6 um, so the 15 um pitch is not reached (area reported only)
    * - S1
      - blocks a row
      - One code step moves one unit from one load to the other, so it changes the load difference by two units. A half-size rounding unit on one load adds half a unit, a quarter LSB, and the residual then spans -0.25 to +0.75 LSB, up to 1.05 mV at the strongest corner (1.60 mV with the common-mode and noise terms).
      - The rounding unit is one full-size unit on the load that code increments take current from, so that it moves the decision by half an LSB towards DOUT high and the residual is centred on zero.
      - offset and offset_mismatch rows, and the project's own row offset_rounding, the same 12-seed run at fast_hot where the LSB is largest
-     - fixed in the trim: one full-size unit on the ramp-side load during the search, residual at most 1.03 mV over 12 seeds at tt. The fast_hot row misses (13.0 mV) for another cause, the pair's saturation margin at the fast_hot reset level, and is on the pending list
+     - fixed: one full-size unit on the ramp-side load during the search. The residual is at most 0.51 mV over 12 seeds at tt and 1.02 mV over 12 seeds at fast_hot (rows offset_mismatch and offset_rounding met, CI run on d9accfa), and at most 1.23 mV over 40 seeds at fast_hot, where the LSB is 1.34 mV (``make offset-seeds``). The fast_hot miss of the first cut came from the pair's saturation margin and was fixed by F1
 
 Review of the first cut
 -----------------------
@@ -106,37 +106,37 @@ The first transistor cut was reviewed after it landed, against the specification
      - Each preamp diode kept only the difference of tail plus trim less the bleeds (about 0.8 uA of 6.6 uA a side at tt), so mirror mismatch moved the gain from 2.8 to 18.1 over 36 seeds at tt, and 10 of 12 seeds at fast_hot missed 1.5 mV with the pair 7 to 60 mV from leaving saturation.
      - Change A1 (reviewed, then resized) gave each side diode units that carry 52 % of the branch, with cross-coupled units for gain, but its gain still spread from seed to seed. Change A4 (reviewed) replaces it: each side is 21 units of nfet_01v8_lvt W 2.8 L 0.7 with their gates on CMG, the midpoint of two chains of six res_high_po_0p35 segments from the outputs, bypassed by 30 fF each. Every unit is a diode for the common mode and carries its whole branch, and the gain is set by the resistors. Tail 24 units (about 24 uA), pair W 16 L 1 in two fingers a side, trim bias sink nine times IB. Change A3 (reviewed) keeps the trim array's bit lines off the outputs. The latch's clocked tail was weakened (design notes), which removed most of the latch's offset at fast_hot.
      - offset bench figures gain_reset, gain_fs, margin_reset_mv, margin_fs_mv and settling_wrong; rows offset_rounding (12 seeds at fast_hot) and offset_mismatch_cold (12 seeds at slow_cold); rows preamp_gain and preamp_settling
-     - fixed. On aaa7722 (offset bench, extracted, nominal): gain 7.03, 8.48 and 5.56 at tt, slow_cold and fast_hot, no wrong settling decision, pair margin 249, 316 and 185 mV at the reset level and at least 436 mV at full scale (5 kT/q as vdsat, an upper figure; the review of A4 found at least 116 mV with BSIM's vdsat on 12 seeds at fast_hot). Over 40 seeds a corner (``make offset-seeds`` with the LVT clamp, doc/offset_seeds.rst) the gain stays within 0.92 to 1.06 of nominal, every residual is at most 0.94 mV, and no seed reads a settling decision wrong. The rows offset_rounding and offset_mismatch_cold hold on their 12 seeds
+     - fixed. On aaa7722 (offset bench, extracted, nominal): gain 7.03, 8.48 and 5.56 at tt, slow_cold and fast_hot, no wrong settling decision, pair margin 249, 316 and 185 mV at the reset level and at least 436 mV at full scale (5 kT/q as vdsat, an upper figure; the review of A4 found at least 116 mV with BSIM's vdsat on 12 seeds at fast_hot). Over 40 seeds at each locked corner and at the trim span's worst point (``make offset-seeds`` on d9accfa, doc/offset_seeds.rst) the gain stays within 0.947 to 1.077 of nominal, every residual is at most 1.23 mV, and no seed reads a settling decision wrong. The rows offset_rounding and offset_mismatch_cold hold on their 12 seeds (1.02 and 0.55 mV, CI run on d9accfa)
    * - F2
      - blocks a row on yield
      - Trim units of 0.42 um x 1 um spread near 15 %, so the 31 to 32 step had a random part near 1.2 LSB, and 3 of 60 further seeds at tt missed 1.5 mV beside a major carry. The full-scale residual was never negative.
      - Units of pfet_01v8 0.42 um x 16 um (about 2 % spread, 0.15 LSB rms at the 31 to 32 step). The steering switches are PMOS cascodes (change A3), so each load sees one switch drain per bit at every code and no bit line's wiring. The one-sided residual was traced to the rounding unit acting at about 0.2 LSB with the first-cut load.
      - row trim_dnl of the trim array's configuration (12 seeds); ``make offset-seeds`` (40 seeds at each locked corner, recorded in doc/offset_seeds.rst)
-     - fixed: worst step 0.29 LSB from the mean over 12 seeds (``signoff run signoff/trim_dac.toml``). Over 40 seeds a corner with the A4 load and the LVT clamp the worst residual is 0.59 mV at tt, 0.54 mV at slow_cold and 0.94 mV at fast_hot, and no seed misses (doc/offset_seeds.rst, ``make offset-seeds``). The trim span over the same seeds is at least 26.7 mV at tt, 26.6 mV at slow_cold and 30.5 mV at fast_hot, against 29.1 to 33.4 mV at the nominal corners, where the trim_span row judges it. The earlier 40-seed run, whose draws differ, reached 24.4 mV at slow_cold (seed 34), so the span on every part is not yet shown
+     - fixed: worst step 0.36 LSB from the mean over 12 seeds at the channel's unit current (``signoff run signoff/trim_dac.toml`` in the CI run on d9accfa, G5). Over 40 seeds a corner with 32 trim diodes (G3) the worst residual is 0.66 mV at tt, 0.62 mV at slow_cold, 1.23 mV at fast_hot and 0.56 mV at the trim span's worst point, and no seed misses. The trim span over the same seeds is at least 32.07, 30.59, 36.88 and 25.74 mV (``make offset-seeds`` on d9accfa, doc/offset_seeds.rst)
    * - F3
      - degrades margin
      - Every bench fed the biases at full VDD from t = 0, so the comparator's bias was ready before the supply.
      - The offset and channel benches ramp every bias and reference with the supply. cal_sar waits five clocks after reset release, so the first decision is at 0.85 us, and the offset bench also watches the bit-0 line of the trim array.
      - offset bench figure bias_spare_clocks; row cal_clocks
-     - fixed: 2.18, 1.92 and 2.40 clocks between the last bias settling and the first decision at tt, slow_cold and fast_hot, CAL_DONE at 14.02 clocks (offset bench on aaa7722, extracted). The bench watches the pair's source-gate voltage and CMG. On the earlier 40-seed run one slow_cold part (seed 38) decided 0.67 clocks before the pair settled, because the pixel's minimum nfet_01v8 clamp SH1 was left in weak inversion and X settled slowly after power-up. SH1 is now an nfet_01v8_lvt of the same size (design notes). Over the new 40 seeds a corner every seed keeps at least 1.86, 1.51 and 2.13 clocks at tt, slow_cold and fast_hot (``make offset-seeds``, doc/offset_seeds.rst, extracted)
+     - fixed: 1.96, 1.70 and 2.17 clocks between the last bias settling and the first decision at tt, slow_cold and fast_hot, CAL_DONE at 14.02 clocks (offset bench in the CI run on d9accfa, extracted). The bench watches the pair's source-gate voltage and CMG. An earlier slow_cold part decided 0.67 clocks before the pair settled, because the pixel's minimum nfet_01v8 clamp SH1 was left in weak inversion and X settled slowly after power-up. SH1 is now an nfet_01v8_lvt of the same size (design notes). Over 40 seeds at each locked corner and at the trim span's worst point every seed keeps at least 1.64, 1.30, 1.90 and 1.80 clocks (``make offset-seeds`` on d9accfa, doc/offset_seeds.rst, extracted)
    * - F4
      - degrades margin
      - C2 lost 30 to 40 mV when RSEL closed, the column kept 29 mV to its window at slow_cold and 2.3 mV at ff, 85 C, 1.7 V.
-     - RSEL closes at clock 22, two clocks before SH2, so the buffer restores C2 after the follower takes its charge. Catt 106 fF and VCL 0.72 V fit the drawn pixel's range in the window.
+     - RSEL closes at clock 22, at first two clocks before SH2 and since G1 together with it, so the buffer restores C2 after the follower takes its charge. Catt 106 fF and VCL 0.72 V fit the drawn pixel's range in the window.
      - inl bench margins; doc/crossings.rst
-     - fixed: least column margin 56.9 mV at the three corners (slow_cold, ``signoff run signoff/pixel.toml``) and 57.2 mV at the four crossings (``make crossings``), extracted pixel with the LVT clamp. On the schematic pixel alone the top margin at ff, 85 C, 1.7 V would be -18 mV, so the window holds with the drawn pixel's integrating capacitance
+     - met at the three corners and four of the five crossings, missed at one: the least column margin is 54.0 mV at slow_cold (inl bench in the CI run on d9accfa) and 53.2 mV at the crossings that pass, but at ff_hot_1v7 the full-scale column comes 48.5 mV below the window's top (``make crossings`` on d9accfa). The shield of G1 raised the column gain by about 13 %. The top is taken at VDD - 1.05 V from the pair's threshold at -40 C, and the pair keeps 482 mV of saturation margin at that full-scale column (offset bench, upper figure), so no row is missed. Open: a larger Catt would restore 50 mV at some cost in electrons
    * - F5
      - degrades margin
      - The noise estimate was 0.92 mV at fast_hot, 85 C, and 73 % of the CTIA term came from the unfiltered bias chain of the current source.
      - Change A2 (reviewed): xm4's gate is sampled from BP by an nfet switch on RST, so the chain's noise is frozen with the sample and removed by the CDS. The held node is drawn away from every moving net.
      - noise bench, with read_e printed beside read_mv
-     - fixed: 0.455, 0.419 and 0.494 mV, 115, 125 and 107 e- at tt, slow_cold and fast_hot at 85 C (noise bench in the CI run, extracted pixel, estimate); the 0.6 mV stretch row is met
+     - fixed: 0.510, 0.467 and 0.559 mV, 110, 120 and 99 e- at tt, slow_cold and fast_hot at 85 C (high end of the bracket of G8, noise bench in the CI run on d9accfa, extracted pixel, estimate); the 0.6 mV stretch row is met
    * - F6
      - rule
      - Only the inl bench had run at the crossings.
      - crossings/teapix_crossings.toml adds the four crossings outside signoff/, and ``make crossings`` runs every block's shortest bench there.
      - doc/crossings.rst
-     - done: every block's shortest bench ran once at the four crossings on the drawn blocks with the LVT clamp, and every row holds there (least column margin 57.2 mV, INL at most 0.52 %, noise at most 0.49 mV and 123 e-, offset at most 0.20 mV, preamp gain at least 5.44, no wrong settling decision, channel ok = 1). Recorded in doc/crossings.rst (``make crossings``)
+     - done: every block's shortest bench ran once at the five crossings, the fifth being the trim span's worst point (G3), with every block drawn. Every row holds there (INL at most 0.63 %, noise at most 0.556 mV and 119 e-, frame memory at most 0.30 mV, offset at most 0.28 mV, span at least 30.0 mV, preamp gain at least 5.39, no wrong settling decision, channel ok = 1) except the tt-only power row, and the column margin misses F4's 50 mV at ff_hot_1v7 (48.5 mV). Recorded in doc/crossings.rst (``make crossings`` on d9accfa)
 
 Review of the changes for F1 and F5
 -----------------------------------
@@ -156,12 +156,12 @@ The changes A1 (preamp load) and A2 (sampled CTIA bias) were reviewed before the
      - degrades margin
      - The 3:2 load of the amendment gives a gain of 2.0 to 2.4, not near 5, because the loads also carry the trim current and sit nearer weak inversion than the pair.
      - The ratio became 6:5 (diode share 55 %), and the tail and trim bias were raised together.
-     - row preamp_gain: open, 2.96 to 3.64 against 4 (offset bench, extracted core)
+     - superseded by A4: row preamp_gain met, 5.52 at fast_hot and more elsewhere (offset bench in the CI run on d9accfa, extracted core)
    * - A1-2
      - degrades margin
      - Wide long loads give a 12 to 13.5 ns time constant, so a trim step has not settled when the latch decides 50 ns later.
      - Short load units of W 3 L 1, and a tail of 16 uA with the loads widened alike.
-     - row preamp_settling: open, the settling test reads both decisions wrong (offset bench, extracted core)
+     - superseded by A3 and A4: row preamp_settling met, no decision wrong at the three corners (CI run on d9accfa) and on every one of the 40 seeds a corner (``make offset-seeds``)
    * - A1-3
      - minor
      - The output common mode at fast_hot is 0.41 V, not 0.3 V, so the pair keeps about 110 mV at a 0.28 V reset column and leaves saturation near a 0.17 V column.
@@ -247,3 +247,67 @@ Over 40 seeds a corner the load of A1 left the preamp's gain far from nominal on
      - The review's pair margin at the fast_hot reset level (127 mV, with BSIM's vdsat of the pair finger) is 61 mV below the amendment's (188 mV, with 5 kT/q from node voltages, as the offset bench takes it). With the 24-unit tail the pair's vdsat lies well above 5 kT/q.
      - The offset bench's comment now says that its margins are upper figures. Against BSIM's vdsat the review's deck keeps 127 mV at fast_hot nominal and 116 mV on the worst of its 12 seeds, above the 100 mV that F1 asks.
      - the review's decks (margin at the trip point, 12 seeds a corner); offset bench figure margin_reset_mv as an upper figure: open as a note on the bench's definition
+
+Review of the drawn core
+------------------------
+
+The drawn core was reviewed on revision 9dab3b7, with CI on a clean clone, the netlists, layout scripts, benches and the channel's waveforms read, the extracted pixel read for couplings between its nets, 64 mismatch seeds of the offset bench that no project run uses and three supply and temperature points inside the specification that the crossings did not cover. Each finding was fixed at its cause, with no limit eased. None of them changed a block's topology: G1 and G2 are layout and frame timing, G3 a device count, G6 layout. The figures below are from the extracted pixel, column source, comparator core, trim array and interface unless a line says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 30 25 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - G1
+     - blocks a row in use
+     - HOLD coupled to IN by 1.15 fF, so HOLD's jump when SH2 closed put charge on the integrator's virtual ground, and the 200 ns sample left C2 short of its level after a step. A dark frame after a full-scale frame read 9.1 mV high at fast_hot, and no bench sampled a frame after a different one.
+     - IN on metal4 between VSS walls over a VSS floor, HOLD on the top track (IN to HOLD 0.026 fF). SH2 closes with RSEL at clock 22 and opens at clock 26, so C2 settles within a 400 ns sample and keeps one frame while the next integrates. The memory bench runs two frames in one transient.
+     - memory bench, row frame_memory (at most 0.5 mV at every corner, the project's own)
+     - fixed: the memory bench reads at most 0.23, 0.08 and 0.12 mV at tt, slow_cold and fast_hot (row frame_memory in the CI run on a clean clone of d9accfa, extracted pixel and column) and at most 0.30 mV at the five crossings (``make crossings``), against 6.0 to 8.9 mV on the first drawing. The sample's settling error is 0.001 mV at every corner and crossing (buffer bench, schematic buffer with its SH2 and C2). The memory bench runs nominal parts only, with no mismatch seeds
+   * - G2
+     - degrades margin
+     - HOLD coupled to X, Y and OUT by about 5 fF (the held column of a 3.0 nA frame moved 3.5 to 7.9 mV at the next reset), and RST to IN by 0.96 fF (OUT started about 150 mV above the schematic's start).
+     - The same shielding pass: RST to IN 0.081 fF, HOLD to X, Y and OUT 0.36, 1.30 and 0.67 fF.
+     - channel bench: held_move_mv; inl bench: out_start_mv
+     - improved, no row: the held column of a 3.0 nA frame moves 2.7, 3.1 and 2.1 mV at the next reset at tt, slow_cold and fast_hot (held_move_mv, CI run) and 1.4 to 3.8 mV at the crossings. OUT starts 96, 83 and 114 mV above VREF at the three corners (out_start_mv, CI run), against about 150 mV above the schematic's start before. The move of the held column is a gain error of about 1.6 % on a frame read after the next reset has started (design notes)
+   * - G3
+     - blocks a row at a point inside the specification
+     - The span was 23.9 mV at a point inside the specification's ranges that the crossings did not cover, and 24.4 mV on one earlier seed at slow_cold.
+     - The worst point, found by a DC scan of the pair's gm against the unit current, is ff, 1.7 V, -40 C (ff_cold_1v7_high_rc, added to the crossings). The trim array has 32 diodes instead of 40, which raises the unit current by a quarter with no more bias current.
+     - trim_span at every corner and crossing; the least span of the 40-seed runs in doc/offset_seeds.rst
+     - fixed: the nominal span is 36.3, 34.7 and 41.7 mV at tt, slow_cold and fast_hot (row trim_span, CI run) and 30.0 mV at the worst point (``make crossings``). Over 40 seeds a corner the least span is 32.07, 30.59, 36.88 and 25.74 mV at tt, slow_cold, fast_hot and the worst point, all on seed 8, with no seed under 25 mV, and the worst residual is 0.66, 0.62, 1.23 and 0.56 mV (``make offset-seeds``, doc/offset_seeds.rst). The margin at the worst point on seed 8 is 0.74 mV
+   * - G4
+     - degrades margin
+     - A seed outside the project's 40 kept only 0.87 clocks between the pair's settling and the first decision at slow_cold, the signature of the slow clamp on X.
+     - SH1 is an nfet_01v8_lvt of the same size (design notes, the clamp).
+     - 40-seed run at slow_cold: bias_spare_clocks on every seed
+     - fixed: over 40 seeds a corner every seed keeps at least 1.64, 1.30, 1.90 and 1.80 clocks at tt, slow_cold, fast_hot and the worst point (bias_spare_clocks, ``make offset-seeds``, doc/offset_seeds.rst)
+   * - G5
+     - minor
+     - The trim bench sank six times IB against nine in the preamp, and the statuses of R3, R5, R11, S1, A1-1 and A1-2 no longer held.
+     - The trim bench sinks nine times IB from eighteen units, the xd1 comment is corrected, and the statuses above are restated.
+     - trim bench (row trim_dnl); buffer bench (sh2_settle_mv); this table
+     - fixed: the trim bench's unit current is 70.1, 80.7 and 70.1 nA at tt, slow_cold and fast_hot, and trim_dnl is at most 0.36 LSB over 12 seeds at tt (``signoff run signoff/trim_dac.toml`` in the CI run). R3, R5, R11, S1, A1-1 and A1-2 are restated from the CI run on d9accfa
+   * - G6
+     - rule
+     - The column source and the logic interface stayed schematic with estimated wire loads, so signoff's table read every row of the channel as met on the schematic.
+     - The column mirror is drawn as one row of five W 8 L 2 units (diode between the outputs, a dummy at each end), the interface as one row of the kit's inv_1 and buf_2 cells with taps, each with its configuration of kind analog (rows column_droop and sar_io_delay). Their wire loads are gone, and the kit inverters that load DOUT and CAL_DONE are listed cells extracted from the kit's layouts.
+     - signoff's table of signoff/teapix.toml; ``signoff run signoff/column.toml`` and ``signoff/sar_io.toml``
+     - fixed: signoff's table of signoff/teapix.toml names extracted netlists for every row but ctia_pm and buffer_pm, the loop probes on the CTIA and buffer schematics (CI run on d9accfa). column_droop is at most 11.9 % against 15 % and sar_io_delay at most 0.20 ns against 1 ns, and both blocks pass DRC and LVS (SIGNOFF PASS on their configurations in the same run). The column source's share of the INL at slow_cold is about a quarter of a percent (design notes)
+   * - G7
+     - rule
+     - ``make channel-plot`` stopped on a fresh clone, because it built the logic but not the layouts.
+     - The target depends on the layouts. A layout script that stops now also leaves no GDS behind, so make fails instead of keeping an old one.
+     - the README's commands on a fresh clone
+     - fixed: ``make channel-plot`` ran by itself on a fresh clone with an empty HOME on 267c2ae. Of the README's other commands, ``make test`` ran as part of the CI run on a clean clone of d9accfa, and ``make crossings`` and ``make offset-seeds`` ran in the working tree, not on a fresh clone
+   * - G8
+     - minor
+     - The noise bench weighted HOLD's spectrum with the CDS transfer though the first sample is frozen on X, read the follower with SH2 closed, counted C2's leakage shot noise twice, took the conversion gain at OUT = 0.45 V, and xbs's comment said that the bias chain stays out of the frame.
+     - The terms ahead of the SH1 sample are bracketed between HOLD's and X's spectra and the row takes the high end, the follower is read with HOLD floating, the leakage term is q I T / C^2, OUT's level and the conversion gain come from a transient of a dark frame, and the comment says that CN and CP still carry the chain's noise. CN and CP were not quieted.
+     - noise bench: read_low_mv and read_mv, each term, conversion_uv_per_e
+     - fixed: the estimate is 0.482 to 0.510, 0.440 to 0.467 and 0.532 to 0.559 mV at tt, slow_cold and fast_hot at 85 C, 110, 120 and 99 e- at the high end (noise bench, CI run, extracted pixel), and at most 0.556 mV at the crossings. The stretch row (0.6 mV) holds at the high end. The column gain rose with the shield round IN, so the figures in mV rose and those in electrons fell (design notes)

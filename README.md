@@ -15,35 +15,36 @@ teapix is one readout channel of a short-wave infrared focal plane on SKY130 (sk
 
 ## Results
 
-The pixel, the comparator core (preamp with its CAL switch, and the latch) and the trim array are drawn in Magic, and every bench that uses them simulates their extracted netlists (capacitance only). The column source and the logic interface cells stay schematic, with estimated wire loads. Every figure below is the worst over the locked corners (tt, slow_cold, fast_hot). The rows are from the `signoff run` that `.ci/run` made on a clean clone of 267c2ae (green, 1021 s on 8 cores), with the pixel's LVT clamp. The 40-seed figures are from `make offset-seeds` on the same circuits (doc/offset_seeds.rst), whose seeds 1 to 12 are the seeds of the mismatch rows. signoff's own table calls these rows met on the schematic, because the column source and the logic interface cells in the same benches are still schematic. The noise figure is an estimate from .noise plus the sampled kT/C terms, not a transient measurement. The real-number model does not exist yet. The clamp's change of model moved every seed's mismatch draw, so seeds 1 to 12 are other parts than before, and the stretch row's pre-trim sigma went from 5.36 to 3.84 mV with no change to the comparator. Over the 40 seeds of `make offset-seeds` at tt the same sigma is 4.55 mV.
+Every block is drawn in Magic: the pixel, the column source, the comparator core (preamp with its CAL switch, and the latch), the trim array and the logic interface (a row of the kit's cells). Every bench but the CTIA and buffer loop probes simulates their extracted netlists (capacitance only), and signoff's table names them. Every figure below is the worst over the locked corners (tt, slow_cold, fast_hot). The rows are from the `signoff run` that `.ci/run` made on a clean clone of d9accfa (green, 19 min 36 s on 8 cores). The 40-seed figures are from `make offset-seeds` on the same circuits (doc/offset_seeds.rst), whose seeds 1 to 12 are the seeds of the mismatch rows. The noise figure is an estimate from .noise plus the sampled kT/C terms, not a transient measurement, and it is the high end of a bracket on how the buffer filters the first sample. The real-number model does not exist yet.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
-| CDS INL, 0 to 4.5 nA, 2 us onto 12 fF | at most 1 % FS | 0.30 % | tt | met (extracted pixel) |
-| CDS move for a VREF shift of ±20 mV | at most 1 mV | 0.24 mV | fast_hot | met (extracted pixel) |
-| dark read noise at 85 C | at most 1.0 mV rms | 0.50 mV | fast_hot | met (extracted pixel, estimate; 108 to 122 e- input-referred) |
-| stretch: dark read noise | at most 0.6 mV rms | 0.50 mV | fast_hot | met (stretch) |
+| CDS INL, 0 to 4.5 nA, 2 us onto 12 fF | at most 1 % FS | 0.32 % | slow_cold | met (extracted) |
+| CDS move for a VREF shift of ±20 mV | at most 1 mV | 0.37 mV | fast_hot | met (extracted) |
+| dark read noise at 85 C | at most 1.0 mV rms | 0.56 mV | fast_hot | met (extracted pixel, estimate; 0.53 mV at the bracket's low end; 99 to 120 e- input-referred) |
+| stretch: dark read noise | at most 0.6 mV rms | 0.56 mV | fast_hot | met (stretch) |
 | CTIA phase margin while integrating | at least 55 deg | 87.4 deg | slow_cold | met (schematic CTIA) |
-| CDS buffer phase margin | at least 55 deg | 79.6 deg | fast_hot | met (schematic buffer) |
-| offset after calibration, reset and full-scale levels | at most 1.5 mV | 0.28 mV | fast_hot | met (extracted) |
-| the same, 12 mismatch seeds at tt | at most 1.5 mV | 0.59 mV | tt, seed 7 | met (extracted) |
-| the same, 12 seeds at fast_hot (the project's own row) | at most 1.5 mV | 0.94 mV | fast_hot, seed 7 | met (extracted) |
-| the same, 12 seeds at slow_cold (the project's own row) | at most 1.5 mV | 0.53 mV | slow_cold, seed 1 | met (extracted) |
-| stretch: pre-trim offset sigma, 12 seeds at tt | at most 5 mV | 3.84 mV | tt | met (stretch) |
-| trim span from mid-code | at least 25 mV | 29.1 mV | slow_cold | met (extracted); least over the 40-seed runs 26.6 mV |
+| CDS buffer phase margin | at least 55 deg | 79.7 deg | fast_hot | met (schematic buffer) |
+| frame after a different frame against a like one (the project's own row) | at most 0.5 mV | 0.23 mV | tt | met (extracted) |
+| offset after calibration, reset and full-scale levels | at most 1.5 mV | 0.31 mV | slow_cold | met (extracted) |
+| the same, 12 mismatch seeds at tt | at most 1.5 mV | 0.51 mV | tt, seed 4 | met (extracted) |
+| the same, 12 seeds at fast_hot (the project's own row) | at most 1.5 mV | 1.02 mV | fast_hot, seed 7 | met (extracted); 1.23 mV over 40 seeds |
+| the same, 12 seeds at slow_cold (the project's own row) | at most 1.5 mV | 0.55 mV | slow_cold, seed 9 | met (extracted) |
+| stretch: pre-trim offset sigma, 12 seeds at tt | at most 5 mV | 7.05 mV | tt | missed (stretch, gates nothing); 4.92 mV over the 40 seeds at tt |
+| trim span from mid-code | at least 25 mV | 34.7 mV | slow_cold | met (extracted); 30.0 mV at its worst point, ff, 1.7 V, -40 C, and at least 25.74 mV over the 40-seed runs there |
 | calibration time from power-up | at most 16 clocks | 14.02 clocks | every corner | met (extracted, with cal_sar) |
 | whole channel works, tt and every corner | 1 | 1 | every corner | met (extracted, with cal_sar) |
-| power per channel at tt after calibration | at most 110 uW | 105.7 uW | tt | met (extracted; the logic's own power is not simulated in d_cosim) |
-| preamp gain at the reset level (the project's own row) | at least 4 | 5.56 | fast_hot | met (extracted); over 40 seeds a corner within 0.92 to 1.06 of nominal |
+| power per channel at tt after calibration | at most 110 uW | 107.3 uW | tt | met (extracted; the logic's own power is not simulated in d_cosim) |
+| preamp gain at the reset level (the project's own row) | at least 4 | 5.52 | fast_hot | met (extracted); over 40 seeds a corner within 0.947 to 1.077 of nominal |
 | preamp settling before a decision (the project's own row) | 0 wrong | 0 | every corner | met (extracted); 0 wrong on every one of the 40 seeds a corner |
 | model against transistors | at most 4 mV | none | | not built yet, on the pending list |
 | logic bench, reset test, routing and slack | 0 failures, 0 unknowns, 0 violations, slack at least 0 | none | | not built yet, on the pending list |
 
-The drawn blocks pass DRC (KLayout and Magic) and LVS in their own configurations, each with one row on the block alone. Their areas are reported, not gated: the pixel 1465.5 um2 (about 53 um x 27.6 um, against the 15 um x 15 um aim), the comparator core 15426 um2 (``signoff run signoff/comparator_core.toml`` on aaa7722) and the trim array 4194.2 um2 (on 2e534ee). The 40-seed runs of the offset bench are recorded in doc/offset_seeds.rst, and the crossings in doc/crossings.rst.
+The stretch row's pre-trim sigma depends on which parts seeds 1 to 12 draw, and every change in a netlist's device order draws other parts. Drawing the column source and the interface moved it from 3.84 to 7.05 mV with no change to the comparator, while the 40 seeds at each corner give 4.86 to 5.01 mV (5.01 mV at fast_hot).
 
-The drawn pixel has two couplings that its next layout revision must remove, although no row is missed because of them. RST couples to IN by 0.96 fF, which lifts OUT's starting level by about 150 mV (0.54 to 0.59 V against about 0.42 V on the schematic). HOLD couples to X, Y and OUT by about 5 fF, which moves the held column of a 3.0 nA frame by 3.5 to 7.9 mV when the next frame's reset starts. Both are described in the design notes.
+The drawn blocks pass DRC (KLayout and Magic) and LVS in their own configurations, each with one row on the block alone, in the same CI run. Their areas are reported, not gated: the pixel 1465.5 um2 (about 53 um x 27.6 um, against the 15 um x 15 um aim), the column source 187.9 um2, the comparator core 15425.8 um2, the trim array 4049.4 um2 and the interface 93.0 um2. The column source sinks 11.3 to 11.9 % less at a 0.10 V column than at 0.65 V (row column_droop, at most 15 %), and the interface's longest delay is 0.20 ns (row sar_io_delay, at most 1 ns). The crossings are recorded in doc/crossings.rst, where every row holds but the tt-only power row, and the column's margin to its window at ff, 85 C, 1.7 V is 48.5 mV against the 50 mV that the design review asks.
 
-The pixel's clamp SH1 is an nfet_01v8_lvt. The minimum nfet_01v8 that it replaces was left in weak inversion at slow_cold on some parts, so X settled slowly after power-up and could keep part of the last frame through a reset (design notes). Over the 40-seed runs every seed now keeps at least 1.51 clocks between the last comparator bias settling and the first trim decision (doc/offset_seeds.rst).
+IN, the integrator's virtual ground, runs on metal4 inside a VSS shield, and SH2 samples for four clocks with RSEL, so a dark frame after a full-scale frame reads within 0.23 mV of a dark frame after a dark one (memory bench), against 6 to 9 mV with the first drawing. C2 still holds one frame while the next integrates, so the readout may overlap integration until the next frame's SH2 closes at clock 22. HOLD still couples to the nodes that the next reset moves, so the held column of a 3.0 nA frame moves 2.1 to 3.1 mV when the next frame's reset starts (channel bench). Both are described in the design notes.
 
 The open items, with their reasons, are in signoff/pending, which CI prints. The design failures met on the way are in the design notes, and the reviews in the design review, both under doc/.
 
@@ -55,6 +56,10 @@ The plot comes from `make channel-plot` (the channel bench at tt, extracted bloc
 |---|---|---|
 | ![pixel](doc/pixel_layout.png) | ![comparator core](doc/comparator_layout.png) | ![trim array](doc/trim_layout.png) |
 
+| column source | logic interface |
+|---|---|
+| ![column source](doc/column_layout.png) | ![logic interface](doc/sar_io_layout.png) |
+
 ## Running it
 
 On a fresh machine with the tools below, from the project's root:
@@ -63,8 +68,8 @@ On a fresh machine with the tools below, from the project's root:
 make channel-plot   # the channel at typical, with cal_sar in the loop; writes doc/channel_tt.png
 make layout         # the drawn blocks, as GDS under build/layout/
 make test           # the measurement tests, then signoff run on every configuration in signoff/
-make crossings      # every block's shortest bench at the four crossings, outside CI
-make offset-seeds   # 40 mismatch seeds of the offset bench at each locked corner, outside CI
+make crossings      # every block's shortest bench at the five crossings, outside CI
+make offset-seeds   # 40 mismatch seeds of the offset bench at each locked corner and the span's worst point, outside CI
 ```
 
 `make test` runs the Python tests and `signoff run` on each configuration in signoff/, then prints signoff/pending, the list of rows and parts that are not met or not built yet. The last line of each `signoff run` is its verdict, and only SIGNOFF PASS is signed off. This revision ends SIGNOFF OPEN, because the rows on the pending list are still open. `bash .ci/run` installs the Python packages and runs the same in CI.
@@ -85,8 +90,8 @@ make offset-seeds   # 40 mismatch seeds of the offset bench at each locked corne
 | folder | holds |
 |---|---|
 | circuit/ | one block a file: ctia, buffer, pixel, column, preamp, latch, comparator_core, trim_dac, comparator, sar_io, channel |
-| layout/ | one Magic Tcl script a drawn block: pixel, comparator_core, trim_dac |
-| crossings/ | the configuration of the four crossings, run outside CI |
+| layout/ | one Magic Tcl script a drawn block: pixel, column, comparator_core, trim_dac, sar_io |
+| crossings/ | the configuration of the five crossings, run outside CI |
 | bench/ | one ngspice deck per bench, and the scripts of the command benches |
 | rtl/ | cal_sar |
 | measure/ | the Python measurements (INL fit, noise sum, trip-point search, channel check) |
