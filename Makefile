@@ -13,15 +13,16 @@ build/cal_sar.vvp: rtl/cal_sar.sv
 	iverilog -g2012 -o $@ $<
 
 # LAYOUT
-# Each script under layout/ draws one block and writes BLOCK.gds in the folder that Magic runs in.
+# Each script under layout/ but helpers.tcl draws one block and writes BLOCK.gds in the folder that
+# Magic runs in.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/helpers.tcl,$(wildcard layout/*.tcl)))
 
 layout: $(LAYOUTS)
 
 # Magic exits 0 when a script stops on a Tcl error, so the old GDS is removed first and its absence
 # stops the build.
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/helpers.tcl
 	mkdir -p build/layout
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 \

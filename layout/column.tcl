@@ -2,34 +2,7 @@ load column -silent
 snap internal
 drc off
 
-# HELPERS
-# Coordinates are in um and snap to the 5 nm grid.
-proc grid {value} { return [expr {round($value * 200.0) / 200.0}] }
-
-proc r {layer x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-proc via1 {x y} {
-    r m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    r m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-# One kit device centred at (x, y), drawn by the kit's generator. Each size is generated once.
-proc place {type x y args} {
-    global generated
-    set key "$type $args"
-    if {![info exists generated($key)]} {
-        box 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__$type generated {*}$args guard 0
-        select cell generated
-        set generated($key) [lindex [what -list] 2 0 1]
-        delete
-    }
-    getcell $generated($key) child 0 0 parent [grid $x]um [grid $y]um
-}
+source [file join [file dirname [info script]] helpers.tcl]
 
 # p+ tap on VSS with its metal1 strap, and its contacts over the inner box
 proc tap {x1 y1 x2 y2 cx1 cy1 cx2 cy2} {
@@ -111,11 +84,6 @@ r m1 0 $vdd_low $right [expr {$vdd_low + 0.6}]
 puts "COLUMN width $right height [expr {$vdd_low + 0.6}]"
 
 # PORTS
-proc pin {net layer x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    label $net c $layer
-    port make
-}
 pin COL metal2 [expr {$col_left + 0.05}] [expr {$col_y - 0.1}] [expr {$col_left + 0.25}] [expr {$col_y + 0.1}]
 pin IB metal1 [expr {2.0 + $pitch - 0.9}] [expr {$bar_low + 0.03}] [expr {2.0 + $pitch - 0.7}] [expr {$bar_high - 0.03}]
 pin VDD metal1 0.1 [expr {$vdd_low + 0.2}] 0.5 [expr {$vdd_low + 0.4}]

@@ -2,21 +2,7 @@ load pixel -silent
 snap internal
 drc off
 
-# HELPERS
-# Coordinates are in um and snap to the 5 nm grid.
-proc grid {value} { return [expr {round($value * 200.0) / 200.0}] }
-
-proc r {layer x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-# via1 with its metal pads stretched along y, where the stripes and stubs run
-proc via1 {x y} {
-    r m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    r m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
+source [file join [file dirname [info script]] helpers.tcl]
 
 # square vias between the upper metals, with their pads
 proc via2 {x y} {
@@ -35,7 +21,8 @@ proc via4 {x y} {
     r via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
 }
 
-# One kit device with its origin at (x, y), drawn by the kit's generator.
+# One kit device with its origin at (x, y), drawn by the kit's generator. It replaces the shared
+# place, because the pixel flips its capacitors and places them by their origin.
 proc place {type x y args} {
     set orientation 0
     if {[lindex $args 0] == "flipped"} {
@@ -404,11 +391,6 @@ foreach x [list [expr {$riser_x - 0.9}] [expr {$riser_x + 0.9}]] {
 }
 
 # PORTS
-proc pin {net layer x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    label $net c $layer
-    port make
-}
 pin IN metal4 [expr {$gate_x - 0.1}] [expr {$gate_y - 0.1}] [expr {$gate_x + 0.1}] [expr {$gate_y + 0.1}]
 foreach net {VREF VCL IB_CTIA IB_BUF RST FB SH1 SH2 RSEL COL} {
     set x [lindex $track_span($net) 0]

@@ -3,14 +3,7 @@ snap internal
 drc off
 addpath $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 
-# HELPERS
-# Coordinates are in um and snap to the 5 nm grid.
-proc grid {value} { return [expr {round($value * 200.0) / 200.0}] }
-
-proc r {layer x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
+source [file join [file dirname [info script]] helpers.tcl]
 
 # A cell pin on local interconnect, lifted to metal2 through a contact and a via1.
 proc lift {x y} {
@@ -20,11 +13,6 @@ proc lift {x y} {
     r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-proc pin {net layer x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    label $net c $layer
-    port make
-}
 
 # ROW
 # One row of kit cells with a tap cell at each end and one in the middle. The comparator's nets
