@@ -304,7 +304,7 @@ The drawn core was reviewed on revision 9dab3b7, with CI on a clean clone, the n
      - ``make channel-plot`` stopped on a fresh clone, because it built the logic but not the layouts.
      - The target depends on the layouts. A layout script that stops now also leaves no GDS behind, so make fails instead of keeping an old one.
      - the README's commands on a fresh clone
-     - fixed: ``make channel-plot`` ran by itself on a fresh clone with an empty HOME on 267c2ae. Of the README's other commands, ``make test`` ran as part of the CI run on a clean clone of d9accfa, and ``make crossings`` and ``make offset-seeds`` ran in the working tree, not on a fresh clone
+     - fixed: ``make channel-plot`` ran by itself on a fresh clone of 55e47dc with an empty HOME (exit 0 in 4 min 7 s). Of the README's other commands, ``make layout`` and ``make test`` ran in the CI run on a clean clone of 55e47dc, and ``make crossings`` and ``make offset-seeds`` ran in the working tree on d9accfa, not on a fresh clone
    * - G8
      - minor
      - The noise bench weighted HOLD's spectrum with the CDS transfer though the first sample is frozen on X, read the follower with SH2 closed, counted C2's leakage shot noise twice, took the conversion gain at OUT = 0.45 V, and xbs's comment said that the bias chain stays out of the frame.
