@@ -8,11 +8,8 @@ source [file join [file dirname [info script]] helpers.tcl]
 # A cell pin on local interconnect, lifted to metal2 through a contact and a via1.
 proc lift {x y} {
     r mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    r m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    r m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    via1 $x $y
 }
-
 
 # ROW
 # One row of kit cells with a tap cell at each end and one in the middle. The comparator's nets
