@@ -15,7 +15,7 @@ teapix is one readout channel of a short-wave infrared focal plane on SKY130 (sk
 
 ## Results
 
-Every block is drawn in Magic: the pixel, the column source, the comparator core (preamp with its CAL switch, and the latch), the trim array and the logic interface (a row of the kit's cells). Every bench but the CTIA and buffer loop probes simulates their extracted netlists (capacitance only), and signoff's table names them. Every figure below is the worst over the locked corners (tt, slow_cold, fast_hot). The rows are from the `signoff run` that `.ci/run` made on a clean clone of d9accfa (green, 19 min 36 s on 8 cores). The run on a clean clone of 55e47dc, whose only change is the shared layout helpers with the same GDS, printed the same figures (green, 21 min 3 s). The 40-seed figures are from `make offset-seeds` on the same circuits (doc/offset_seeds.rst), whose seeds 1 to 12 are the seeds of the mismatch rows. The noise figure is an estimate from .noise plus the sampled kT/C terms, not a transient measurement, and it is the high end of a bracket on how the buffer filters the first sample. The real-number model does not exist yet.
+Every block is drawn in Magic: the pixel, the column source, the comparator core (preamp with its CAL switch, and the latch), the trim array and the logic interface (a row of the kit's cells). Every bench but the CTIA and buffer loop probes simulates their extracted netlists (capacitance only), and signoff's table names them. Every figure below is the worst over the locked corners (tt, slow_cold, fast_hot). The rows are from the `signoff run` that `.ci/run` made on a clean clone of d9accfa (green, 19 min 36 s on 8 cores). The runs on clean clones of 55e47dc and 6c15fdb, whose only changes are the shared layout helpers with the same GDS, printed the same figures (green, 21 min 3 s and 17 min 53 s). The 40-seed figures are from `make offset-seeds` on the same circuits (doc/offset_seeds.rst), whose seeds 1 to 12 are the seeds of the mismatch rows. The noise figure is an estimate from .noise plus the sampled kT/C terms, not a transient measurement, and it is the high end of a bracket on how the buffer filters the first sample. The real-number model does not exist yet.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
