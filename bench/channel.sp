@@ -116,7 +116,7 @@ let power_uw = vdd_avg*(supply_ua+bias_ua)
 print supply_ua bias_ua power_uw
 
 * HELD COLUMN AT THE NEXT RESET
-* The column a clock before the next frame's reset and at the start of the ramp, four clocks later
+* The column at clock 27, a clock before the next frame's reset, and at clock 32, where the ramp starts
 let held_s = frame_s + 27 * clock_s
 let next_s = frame_s + 32 * clock_s
 meas tran col_held find v(col) at=$&held_s
