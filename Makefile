@@ -2,7 +2,7 @@ PYTHON ?= python3
 JOBS ?= 2  # ngspice runs at once in the record targets
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout crossings offset-seeds test pytest signoff channel-plot clean
+.PHONY: all rtl layout crossings offset-seeds test pytest signoff channel-plot plots clean
 
 all: rtl
 
@@ -73,6 +73,24 @@ test: pytest signoff
 channel-plot: rtl layout
 	signoff sim signoff/teapix.toml channel --corner tt
 	$(PYTHON) bench/plot_channel.py build/signoff/teapix.sim.channel/spec/channel/tt/channel.data -o doc/channel_tt.png
+
+# DATASHEET PLOTS
+# The noise terms and the trim transfer at the three locked corners, and each drawn block's layout,
+# as small PNGs under doc/.
+PLOT_CORNERS := tt slow_cold fast_hot
+PLOT_CORNER_LIST := tt,slow_cold,fast_hot
+LAYOUT_PLOTS := pixel:pixel:900 comparator_core:comparator:900 trim_dac:trim:460 column:column:500 sar_io:sar_io:700
+
+plots: rtl layout
+	signoff sim signoff/teapix.toml noise --corner $(PLOT_CORNER_LIST) --out build/signoff/plots-noise -j $(JOBS)
+	$(PYTHON) bench/plot_noise.py $(foreach corner,$(PLOT_CORNERS),$(corner)=build/signoff/plots-noise/spec/noise/$(corner)_temp_85) -o doc/noise_terms.png
+	signoff sim signoff/trim_dac.toml trim --corner $(PLOT_CORNER_LIST) --samples 0 --out build/signoff/plots-trim -j $(JOBS)
+	$(PYTHON) bench/plot_trim.py $(foreach corner,$(PLOT_CORNERS),$(corner)=build/signoff/plots-trim/spec/trim/$(corner)) -o doc/trim_transfer.png
+	@for entry in $(LAYOUT_PLOTS); do \
+		set -- $$(echo $$entry | tr : ' '); \
+		echo "$(PYTHON_EXE) layout/plot.py build/layout/$$1.gds doc/$$2_layout.png --width $$3"; \
+		$(PYTHON_EXE) layout/plot.py build/layout/$$1.gds doc/$$2_layout.png --width $$3 || exit 1; \
+	done
 
 clean:
 	rm -rf build

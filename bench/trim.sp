@@ -97,6 +97,8 @@ while code < 64
   let code = code + 1
 end
 meas tran diff_round find current at=15.99u
+* the transfer by code, for the datasheet's plot
+echo $&diff > trim_transfer.txt
 
 let lsb = (diff[63] - diff[0]) / 63
 let steps = diff[1,63] - diff[0,62]

@@ -1,4 +1,5 @@
 import os
+import re
 from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -22,3 +23,21 @@ def read_log(folder):
     if not log.is_file():
         raise MeasureError(f"{log} is missing")
     return log.read_text(errors="replace")
+
+
+def read_figures(text, names):
+    """The figures printed as 'name = number' in a log, each exactly once, for every name asked."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if not match or match[1] not in names:
+            continue
+        if not re.fullmatch(NUMBER, match[2]):
+            raise MeasureError(f"unreadable figure: {line.strip()!r}")
+        if match[1] in found:
+            raise MeasureError(f"{match[1]} is printed twice")
+        found[match[1]] = float(match[2])
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"missing figures: {', '.join(missing)}")
+    return found
