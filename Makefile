@@ -2,7 +2,7 @@ PYTHON ?= python3
 JOBS ?= 2  # ngspice runs at once in the record targets
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout crossings offset-seeds test pytest signoff channel-plot plots clean
+.PHONY: all rtl layout crossings offset-seeds offset-spread test pytest signoff channel-plot plots clean
 
 all: rtl
 
@@ -54,6 +54,17 @@ offset-seeds: rtl layout
 	$(PYTHON) measure/seeds.py --seeds $(SEEDS) --output doc/offset_seeds.rst \
 		$(foreach corner,$(SEED_CORNERS),$(corner)=build/signoff/seeds-$(corner)) \
 		crossings/teapix_crossings.toml:$(SPAN_WORST)=build/signoff/seeds-$(SPAN_WORST)
+
+# OFFSET SPREAD
+# Model columns at each locked corner, their mismatch drawn from the seed runs that offset-seeds leaves
+# in build/signoff, each calibrated by cal_sar in Icarus, and the recorded table and histograms.
+SPREAD_COLUMNS := 1000
+SPREAD_DRAW_SEED := 2027
+
+offset-spread:
+	$(PYTHON) bench/offset_spread.py --seeds $(SEEDS) --columns $(SPREAD_COLUMNS) --draw-seed $(SPREAD_DRAW_SEED) \
+		--work build/offset_spread --output doc/offset_spread.rst --plot doc/offset_spread.png \
+		$(foreach corner,$(SEED_CORNERS),$(corner)=build/signoff/seeds-$(corner))
 
 pytest:
 	$(PYTHON) -m pytest -q tests
