@@ -2,7 +2,7 @@ PYTHON ?= python3
 JOBS ?= 2  # ngspice runs at once in the record targets
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout crossings offset-seeds offset-spread test pytest signoff channel-plot plots clean
+.PHONY: all rtl layout crossings offset-seeds offset-spread model-records test pytest signoff channel-plot plots clean
 
 all: rtl
 
@@ -65,6 +65,21 @@ offset-spread:
 	$(PYTHON) bench/offset_spread.py --seeds $(SEEDS) --columns $(SPREAD_COLUMNS) --draw-seed $(SPREAD_DRAW_SEED) \
 		--work build/offset_spread --output doc/offset_spread.rst --plot doc/offset_spread.png \
 		$(foreach corner,$(SEED_CORNERS),$(corner)=build/signoff/seeds-$(corner))
+
+# MODEL RECORDS
+# The model bench at each locked corner, then the model's fine linearity sweep with each corner's
+# parameters, outside CI. A corner that fails is recorded as failed, and the target then fails too.
+MODEL_CORNERS := tt slow_cold fast_hot
+
+model-records: rtl layout
+	@status=0; \
+	for corner in $(MODEL_CORNERS); do \
+		echo "== model bench at $$corner"; \
+		signoff sim signoff/teapix.toml model --corner $$corner --out build/signoff/model-$$corner -j 1 || status=1; \
+	done; \
+	$(PYTHON) bench/model.py records --output doc/model_records.rst \
+		$(foreach corner,$(MODEL_CORNERS),$(corner)=build/signoff/model-$(corner)) || status=1; \
+	exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
