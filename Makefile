@@ -101,8 +101,8 @@ channel-plot: rtl layout
 	$(PYTHON) bench/plot_channel.py build/signoff/teapix.sim.channel/spec/channel/tt/channel.data -o doc/channel_tt.png
 
 # DATASHEET PLOTS
-# The noise terms and the trim transfer at the three locked corners, and each drawn block's layout,
-# as small PNGs under doc/.
+# The noise terms and the trim transfer at the three locked corners, each drawn block's layout and
+# cal_sar's routed layout from the stock flow, as small PNGs under doc/.
 PLOT_CORNERS := tt slow_cold fast_hot
 PLOT_CORNER_LIST := tt,slow_cold,fast_hot
 LAYOUT_PLOTS := pixel:pixel:900 comparator_core:comparator:900 trim_dac:trim:460 column:column:500 sar_io:sar_io:700
@@ -117,6 +117,8 @@ plots: rtl layout
 		echo "$(PYTHON_EXE) layout/plot.py build/layout/$$1.gds doc/$$2_layout.png --width $$3"; \
 		$(PYTHON_EXE) layout/plot.py build/layout/$$1.gds doc/$$2_layout.png --width $$3 || exit 1; \
 	done
+	signoff sim signoff/teapix.toml flow --out build/signoff/plots-flow
+	$(PYTHON_EXE) layout/plot.py build/signoff/plots-flow/spec/flow/tt/orfs/results/sky130hd/cal_sar/base/6_final.gds doc/cal_sar_layout.png --width 600
 
 clean:
 	rm -rf build
