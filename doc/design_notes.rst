@@ -308,3 +308,32 @@ Column source and logic interface drawn
 The column mirror is one row of five W 8 L 2 units with the diode between the two outputs and a dummy at each end (187.9 um2, 11.2 fF of wiring). The interface is one row of the kit's cells with three tap cells (93.0 um2, 25.5 fF). The estimated wire loads of both schematics are gone. The column's comment said that the outputs were saturated from a 0.10 V column, but the sink current falls by 11.3 to 11.9 % from 0.65 V to 0.10 V (column bench, extracted). Most of that is output conductance, and below 0.15 V the units reach the edge of saturation. A fixed sink in the inl bench gave 0.36 % INL at slow_cold against 0.62 % with the drawn source (schematic column, first drawing of the pixel), so the source's share of the INL is about a quarter of a percent there. The row column_droop (at most 15 %) holds it.
 
 With the interface extracted flat, the offset deck's inv_1 load on DOUT had lost its definition, which had come with the interface's schematic, and every offset run stopped on an unknown subcircuit. The kit inverters that load DOUT and CAL_DONE in the offset and channel benches are now listed cells, extracted from the kit's own layouts.
+
+Model's sample step and buffer lag
+----------------------------------
+
+The first model took one SH2 step, measured in the dark, for every frame, and missed the transistors by 4.3 mV at 4.5 nA at tt. The step of C2 when SH2 opens falls from -13.5 mV at the dark Y to -7.3 mV at Y = 1.02 V, because the charge of the sample gate's channel follows its overdrive. The model's step is now a quadratic in Y, fitted from the pixel frames at 0, 1.25, 2.75 and 4.25 nA, which are not points of the sweep. Y also sits about 1.5 mV below the buffer's DC transfer at 4.25 nA, since the buffer follows a moving X with a lag of about 10 ns, so the model's buffer has one pole, measured from the same frames. With both, the model agrees with the extracted pixel and column within 0.26 mV at tt, 1.13 mV at slow_cold and 0.25 mV at fast_hot over the ten points (model bench, ``make model-records``).
+
+At slow_cold the model's ten-point INL is 0.077 % against 0.321 % on transistors, so its curvature there does not follow theirs, while its error stays within 1.13 mV. The model's fine sweep at slow_cold is therefore a model figure only, as its record says. The row model_agreement is held at tt.
+
+SH1 stops clamping above 1.1 V at slow_cold
+-------------------------------------------
+
+The model bench takes the buffer's and the follower's DC transfers with RST, SH1, SH2 and RSEL closed, sweeping VCL so that X follows it. At slow_cold the clamp SH1 (nfet_01v8_lvt with its gate at VDD) stops conducting above about 1.1 V of VCL, and X was 120 mV short of VCL at 1.35 V, so the first version of the bench failed there. The transfers are now taken against X and HOLD as the sweep leaves them, and the bench requires X to equal VCL at 0.72 V and HOLD to follow Y. In the frame SH1 only clamps X to 0.72 V, so the circuit is not affected.
+
+Model of the trim transfer
+--------------------------
+
+The comparator model shifts the trip point by a weight per trim bit, and over 1,000 model columns a corner it gives a worst residual of 0.737, 0.647 and 1.250 mV at tt, slow_cold and fast_hot, with none over 1.5 mV (``make offset-spread``). Run on each of the 40 transistor seeds' own figures, it picks the transistors' code on 38, 37 and 31 seeds, and one code away on the rest, always one code below at fast_hot. The seeds give only the bit 5 and the bits 0 to 4 excursions, so the model's shift per code is constant from code 32 to each end code, while the transistors' shift per code near code 32 is about 1.129 mV against a mean of 1.158 mV at tt. Rescaling the weights by a fitted factor and moving the rounding unit did not improve the agreement at every corner, so neither was kept, and the record lists the curvature among what the model leaves out.
+
+Logic bench's residual bound at a large carry step
+--------------------------------------------------
+
+The first logic bench held every residual inside the trim range to half an LSB. A case with bit 5 heavy by 1 % at -0.5 LSB then failed with 0.82 LSB at code 31, which is the right code: the offset with the rounding unit sits exactly on code 32's threshold, and the 31 to 32 step is 1.32 LSB. The bench's bound was wrong, not cal_sar. The residual is now held above minus the rounding unit and at most the next code step less the rounding unit, which is half an LSB either way when the steps are equal, and the case stays in beside one at -0.9 LSB.
+
+Icarus 13 reports $isunknown of a concatenation of known bits as unknown, so the comparator model tests trim, ROUND and CAL one at a time.
+
+Flow reader stopped on a timer warning
+--------------------------------------
+
+The flow bench fails on any warning in the timing sessions that read slack and power. The first session asked for the net of an unconnected pin, which printed a timer warning and stopped the bench. The session now reads the pin's net directly.

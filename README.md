@@ -70,7 +70,12 @@ make layout         # the drawn blocks, as GDS under build/layout/
 make test           # the measurement tests, then signoff run on every configuration in signoff/
 make crossings      # every block's shortest bench at the five crossings, outside CI
 make offset-seeds   # 40 mismatch seeds of the offset bench at each locked corner and the span's worst point, outside CI
+make offset-spread  # 1,000 model columns a corner with cal_sar, drawn from the offset-seeds runs; writes doc/offset_spread.rst
+make model-records  # the model bench at each locked corner and the model's fine linearity sweep; writes doc/model_records.rst
+make plots          # the noise terms, the trim transfer and the layouts as PNGs under doc/
 ```
+
+`make offset-spread` reads the run folders that `make offset-seeds` leaves under build/signoff, and stops with a message when they are missing.
 
 `make test` runs the Python tests and `signoff run` on each configuration in signoff/, then prints signoff/pending, the list of rows and parts that are not met or not built yet. The last line of each `signoff run` is its verdict, and only SIGNOFF PASS is signed off. This revision ends SIGNOFF OPEN, because the rows on the pending list are still open. `bash .ci/run` installs the Python packages and runs the same in CI.
 
@@ -80,10 +85,11 @@ make offset-seeds   # 40 mismatch seeds of the offset bench at each locked corne
 |---|---|
 | signoff | the project's sign-off. It runs every bench at the locked corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. |
 | ngspice 45 with XSPICE d_cosim | every bench |
-| Icarus Verilog (with libvvp) | cal_sar, run inside ngspice through d_cosim |
+| Icarus Verilog (with libvvp) | cal_sar, run inside ngspice through d_cosim; the real-number model and the logic bench |
+| Yosys, OpenROAD and OpenROAD-flow-scripts under FLOW_HOME | cal_sar through the stock sky130hd flow (the flow bench) |
 | Magic, Netgen, KLayout | the layouts, their DRC, LVS and extraction (through signoff) |
 | sky130A under PDK_ROOT | device models and sky130_fd_sc_hd cells |
-| Python 3 with numpy, pytest, matplotlib | the measurements, their tests, the plot |
+| Python 3 with numpy, pytest, matplotlib | the measurements, their tests, the plots |
 
 ## Layout of the repository
 
@@ -94,7 +100,9 @@ make offset-seeds   # 40 mismatch seeds of the offset bench at each locked corne
 | crossings/ | the configuration of the five crossings, run outside CI |
 | bench/ | one ngspice deck per bench, and the scripts of the command benches |
 | rtl/ | cal_sar |
-| measure/ | the Python measurements (INL fit, noise sum, trip-point search, channel check) |
+| model/ | the real-number SystemVerilog model: ctia, cds, column, comparator, the channel top and the sweep testbench |
+| flow/ | config.mk and the SDC of cal_sar for the stock flow |
+| measure/ | the Python measurements (INL fit, noise sum, trip-point search, channel check, model fits, offset spread, logic and flow report readers) |
 | signoff/ | the locked copy of the limits, the configurations (the channel, and one for each drawn block) and the pending list |
-| tests/ | tests of the measurements |
-| doc/ | design review, design notes and plots |
+| tests/ | tests of the measurements, and the planted faults under tests/faults/ |
+| doc/ | the datasheet, design review, design notes, the records and their plots |
