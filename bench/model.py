@@ -13,7 +13,7 @@ import numpy as np  # noqa: E402
 
 from measure import model  # noqa: E402
 from measure.inl import inl_percent, read_points  # noqa: E402
-from measure.runlog import MeasureError  # noqa: E402
+from measure.runlog import MeasureError, read_figures  # noqa: E402
 
 VCL = 0.72  # the benches' clamp level, and the reference of both transfers
 POINTS = 10
@@ -37,8 +37,9 @@ CODES = (32, 33, 34, 36, 40, 48, 0, 63)
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|singular|failed|timestep too small|no convergence|"
                      r"transient op|aborted|unable to open|no such")
 
-MODEL_SOURCES = ("model/sweep_tb.sv", "model/channel.sv", "model/ctia.sv", "model/cds.sv", "model/column.sv",
-                 "model/comparator.sv", "rtl/cal_sar.sv")
+MODEL_SOURCES = ("model/channel.sv", "model/ctia.sv", "model/cds.sv", "model/column.sv", "model/comparator.sv",
+                 "rtl/cal_sar.sv")
+CHANNEL_FIGURES = ("cal_clocks", "code", "col_held_v", "ramp_at_flip_v")
 
 
 class BenchError(Exception):
@@ -92,20 +93,32 @@ def comparator_cases(column_reset, column_full, vdd):
     return cases, "\n".join(lines)
 
 
-def run_model(folder, parameters, points, step, name="model"):
-    """The model's CDS output over a sweep of points currents, step apart, from its own testbench."""
+def run_testbench(folder, parameters, testbench, name, arguments=()):
+    """One testbench of the channel model with these parameters, and what it printed."""
     model.write_parameters(folder / f"{name}.par", parameters)
     image = folder / f"{name}.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(image),
-                               *(str(ROOT / source) for source in MODEL_SOURCES)], capture_output=True, text=True)
+                               *(str(ROOT / source) for source in (testbench, *MODEL_SOURCES))], capture_output=True, text=True)
     if compiled.returncode != 0:
         raise BenchError(f"iverilog failed: {compiled.stderr.strip()}")
-    result = subprocess.run(["vvp", "-n", image.name, f"+parameters={name}.par", f"+points={points}", f"+step={step:.6e}"],
+    result = subprocess.run(["vvp", "-n", image.name, f"+parameters={name}.par", *arguments],
                             cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"(?im)fatal|error", result.stdout + result.stderr):
-        raise BenchError(f"the model's testbench failed, see {name}.log")
-    return model.read_series(result.stdout, "cds", points)
+        raise BenchError(f"the model's testbench {testbench} failed, see {name}.log")
+    return result.stdout
+
+
+def run_model(folder, parameters, points, step, name="model"):
+    """The model's CDS output over a sweep of points currents, step apart, from its own testbench."""
+    printed = run_testbench(folder, parameters, "model/sweep_tb.sv", name, (f"+points={points}", f"+step={step:.6e}"))
+    return model.read_series(printed, "cds", points)
+
+
+def run_channel(folder, parameters):
+    """Power-up calibration by cal_sar, one 3.0 nA frame and the ramp, in the channel model."""
+    printed = run_testbench(folder, parameters, "model/channel_tb.sv", "channel")
+    return read_figures(printed, CHANNEL_FIGURES)
 
 
 def parameters(folder, files, vdd):
@@ -199,6 +212,7 @@ def main():
         "inl_model_pct": inl_percent(predicted),
         "inl_transistors_pct": inl_percent(measured),
     }
+    figures |= {f"channel_{name}": value for name, value in run_channel(folder, found).items()}
     figures |= {f"cds_model_{index}_mv": 1e3 * value for index, value in enumerate(predicted)}
     figures |= {f"cds_transistors_{index}_mv": 1e3 * value for index, value in enumerate(measured)}
     for name, value in figures.items():
@@ -216,7 +230,7 @@ def corner_record(name, folder):
     run = Path(folder) / "spec/model" / name
     log = run / "command.log"
     try:
-        figures = model.read_figures(log.read_text())
+        figures = read_figures(log.read_text())
         parameters = model.read_parameters(run / "model.par")
         if "cds_error_mv" not in figures:
             raise MeasureError(f"{log} has no cds_error_mv, so the bench did not finish")

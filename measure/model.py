@@ -210,19 +210,6 @@ def read_parameters(path):
     return found
 
 
-def read_figures(text):
-    """The "name = number" figures that a bench printed, each name once."""
-    found = {}
-    for text_line in text.splitlines():
-        match = re.fullmatch(rf"\s*(\w+)\s*=\s*({NUMBER})\s*", text_line)
-        if not match:
-            continue
-        if match[1] in found:
-            raise MeasureError(f"{match[1]} is printed twice")
-        found[match[1]] = float(match[2])
-    return found
-
-
 def worst_error(model, transistors):
     """The largest magnitude of model less transistors over the points, and its index."""
     model, transistors = _finite(model, "model"), _finite(transistors, "transistors")

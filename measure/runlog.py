@@ -25,19 +25,22 @@ def read_log(folder):
     return log.read_text(errors="replace")
 
 
-def read_figures(text, names):
-    """The figures printed as 'name = number' in a log, each exactly once, for every name asked."""
+def read_figures(text, names=None):
+    """The figures printed as 'name = number' in a log, each name once. With names, only those, every
+    one of them, and a line of one of them that holds no number fails."""
     found = {}
     for line in text.splitlines():
         match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
-        if not match or match[1] not in names:
+        if not match or (names is not None and match[1] not in names):
             continue
         if not re.fullmatch(NUMBER, match[2]):
+            if names is None:
+                continue
             raise MeasureError(f"unreadable figure: {line.strip()!r}")
         if match[1] in found:
             raise MeasureError(f"{match[1]} is printed twice")
         found[match[1]] = float(match[2])
-    missing = [name for name in names if name not in found]
+    missing = [name for name in names or [] if name not in found]
     if missing:
         raise MeasureError(f"missing figures: {', '.join(missing)}")
     return found

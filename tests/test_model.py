@@ -183,6 +183,3 @@ def test_parameter_file_reads_back_strictly(tmp_path):
         path.write_text(broken)
         with pytest.raises(MeasureError):
             model.read_parameters(path)
-    with pytest.raises(MeasureError):
-        model.read_figures("a = 1\nb = 2\na = 3")
-    assert model.read_figures("banner\nlsb_mv = 1.2\nnot = a number") == {"lsb_mv": 1.2}

@@ -9,6 +9,12 @@ def test_figures_by_name():
     assert read_figures(text, ["ctia_mv", "read_mv"]) == {"ctia_mv": 0.3732, "read_mv": 0.5101}
 
 
+def test_every_figure_without_names():
+    assert read_figures("banner\nlsb_mv = 1.2\nnot = a number\nround_mv = -0.58") == {"lsb_mv": 1.2, "round_mv": -0.58}
+    with pytest.raises(MeasureError, match="twice"):
+        read_figures("a = 1\nb = 2\na = 3")
+
+
 def test_missing_figure_fails():
     with pytest.raises(MeasureError, match="read_mv"):
         read_figures("ctia_mv = 0.3\n", ["ctia_mv", "read_mv"])
