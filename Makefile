@@ -8,9 +8,13 @@ all: rtl
 
 rtl: build/cal_sar.vvp
 
+# cal_sar instantiates the kit's clock gate, which Icarus takes from the kit's own functional models,
+# read as libraries so that only the cells used are elaborated, and with no unit delay.
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
 build/cal_sar.vvp: rtl/cal_sar.sv
 	mkdir -p build
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -o $@ $< -l $(KIT_VERILOG)/primitives.v -l $(KIT_VERILOG)/sky130_fd_sc_hd.v
 
 # LAYOUT
 # Each script under layout/ but helpers.tcl draws one block and writes BLOCK.gds in the folder that

@@ -113,12 +113,21 @@ module cal_sar_tb;
         #(RELEASE_NS - 1.0) rst_n = 1'b1;
     endtask
 
+    // CLOCK GATE
+    // The registers' clock must pass every rising CLK edge from reset release to the edge that sets
+    // CAL_DONE, and none after it until rst_n falls. Each rising edge of the gated clock is counted.
+    int gate_edges = 0;
+    always @(posedge dut.search_clk) gate_edges++;
+
     // Waits for CAL_DONE and checks the search on the way. Returns the clock, counted from power-up,
     // at which CAL_DONE was first seen high, or -1.
     task automatic wait_done(input string name, output int done_clock);
+        int clock_edges = 0;
         done_clock = -1;
+        gate_edges = 0;
         for (int k = 0; k < TIMEOUT && done_clock < 0; k++) begin
             @(posedge clk);
+            clock_edges++;
             #1;
             if (cal_done === 1'b1)
                 done_clock = int'(($realtime - 1.0 - power_up_ns) / CLOCK_NS);
@@ -127,6 +136,8 @@ module cal_sar_tb;
                       name, {"during the search: ", state()});
         end
         check(done_clock >= 0, name, $sformatf("CAL_DONE not high within %0d clocks", TIMEOUT));
+        check(gate_edges == clock_edges, name,
+              $sformatf("the clock gate passed %0d of %0d clock edges during the search", gate_edges, clock_edges));
     endtask
 
     // Checks the result of a search against the code expected, then steps the ramp across the column
@@ -153,8 +164,9 @@ module cal_sar_tb;
         end
 
         // The ramp starts below the trimmed trip point and ends above it.
-        kept    = trim;
-        changes = 0;
+        kept       = trim;
+        changes    = 0;
+        gate_edges = 0;
         for (int k = 0; k < HOLD_CLOCKS; k++) begin
             ramp = col + residual_v(col) + (k - HOLD_CLOCKS / 2 + 0.5) * lsb_v;
             @(posedge clk);
@@ -168,6 +180,7 @@ module cal_sar_tb;
             last_dout = dout;
         end
         check(changes == 1, name, $sformatf("DOUT changed %0d times on the ramp after CAL_DONE", changes));
+        check(gate_edges == 0, name, $sformatf("the clock gate passed %0d edges after CAL_DONE", gate_edges));
         ramp = RAMP_IDLE;
     endtask
 

@@ -6,13 +6,14 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import logic  # noqa: E402
+from measure.rtl import cal_sar_sources  # noqa: E402
 from measure.runlog import MeasureError, run_folder  # noqa: E402
 
 TIMEOUT_S = 300
 
 BENCHES = {
-    "cal_sar_tb": ["rtl/cal_sar.sv", "model/comparator.sv", "bench/cal_sar_tb.sv"],
-    "cal_sar_reset_tb": ["rtl/cal_sar.sv", "bench/cal_sar_reset_tb.sv"],
+    "cal_sar_tb": ["model/comparator.sv", "bench/cal_sar_tb.sv"],
+    "cal_sar_reset_tb": ["bench/cal_sar_reset_tb.sv"],
 }
 
 
@@ -37,7 +38,7 @@ def main():
     logs = {}
     for name, sources in BENCHES.items():
         image = folder / f"{name}.vvp"
-        run(folder, f"{name}_compile", ["iverilog", "-g2012", "-Wall", "-o", str(image), *sources])
+        run(folder, f"{name}_compile", ["iverilog", "-g2012", "-Wall", "-o", str(image), *cal_sar_sources(), *sources])
         logs[name] = run(folder, name, ["vvp", "-n", str(image)])
 
     failures = logic.bench_failures(logs["cal_sar_tb"])

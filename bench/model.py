@@ -13,6 +13,7 @@ import numpy as np  # noqa: E402
 
 from measure import model  # noqa: E402
 from measure.inl import inl_percent, read_points  # noqa: E402
+from measure.rtl import cal_sar_sources  # noqa: E402
 from measure.runlog import MeasureError, read_figures  # noqa: E402
 
 VCL = 0.72  # the benches' clamp level, and the reference of both transfers
@@ -37,8 +38,7 @@ CODES = (32, 33, 34, 36, 40, 48, 0, 63)
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|singular|failed|timestep too small|no convergence|"
                      r"transient op|aborted|unable to open|no such")
 
-MODEL_SOURCES = ("model/channel.sv", "model/ctia.sv", "model/cds.sv", "model/column.sv", "model/comparator.sv",
-                 "rtl/cal_sar.sv")
+MODEL_SOURCES = ("model/channel.sv", "model/ctia.sv", "model/cds.sv", "model/column.sv", "model/comparator.sv")
 CHANNEL_FIGURES = ("cal_clocks", "code", "col_held_v", "ramp_at_flip_v")
 
 
@@ -97,7 +97,7 @@ def run_testbench(folder, parameters, testbench, name, arguments=()):
     """One testbench of the channel model with these parameters, and what it printed."""
     model.write_parameters(folder / f"{name}.par", parameters)
     image = folder / f"{name}.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(image),
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(image), *cal_sar_sources(),
                                *(str(ROOT / source) for source in (testbench, *MODEL_SOURCES))], capture_output=True, text=True)
     if compiled.returncode != 0:
         raise BenchError(f"iverilog failed: {compiled.stderr.strip()}")

@@ -10,9 +10,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import spread  # noqa: E402
+from measure.rtl import cal_sar_sources  # noqa: E402
+from measure.runlog import MeasureError  # noqa: E402
 from measure.seeds import finished  # noqa: E402
 
-SOURCES = ["rtl/cal_sar.sv", "model/comparator.sv", "bench/offset_spread_tb.sv"]
+SOURCES = ["model/comparator.sv", "bench/offset_spread_tb.sv"]
 TIMEOUT_S = 600
 SEEDS_COMMAND = "signoff sim signoff/teapix.toml offset --samples {seeds} --corner {corner} --out build/signoff/seeds-{corner}"
 
@@ -23,7 +25,7 @@ def simulate(work, name, lines):
     table.write_text("\n".join(lines) + "\n")
     image = work / f"{name}.vvp"
     log_path = work / f"{name}.log"
-    commands = [["iverilog", "-g2012", "-Wall", f"-Poffset_spread_tb.COLUMNS={len(lines)}", "-o", str(image), *SOURCES],
+    commands = [["iverilog", "-g2012", "-Wall", f"-Poffset_spread_tb.COLUMNS={len(lines)}", "-o", str(image), *cal_sar_sources(), *SOURCES],
                 ["vvp", "-n", str(image), f"+columns={table}"]]
     log = ""
     for command in commands:
@@ -205,6 +207,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except spread.SpreadError as error:
+    except (spread.SpreadError, MeasureError) as error:
         print(f"offset-spread: {error}", file=sys.stderr)
         sys.exit(1)

@@ -337,3 +337,8 @@ Flow reader stopped on a timer warning
 --------------------------------------
 
 The flow bench fails on any warning in the timing sessions that read slack and power. The first session asked for the net of an unconnected pin, which printed a timer warning and stopped the bench. The session now reads the pin's net directly.
+
+Logic's clock after calibration
+-------------------------------
+
+The stock flow put cal_sar's power at tt after calibration at 10.41 uW, almost all of it the 14 registers' clock pins and their tree, which the channel's 107.27 uW did not hold because d_cosim does not simulate the logic's power. Together that is 117.7 uW against 110 uW. A latch and an AND gate written in the RTL stopped the registers' clock after CAL_DONE, but the tree builder then balanced the latch against the registers and put seven clock buffers ahead of the gate, and the logic still took 7.41 uW. cal_sar now instantiates the kit's integrated clock gate (sky130_fd_sc_hd__dlclkp_1), which the tree builder takes as a gate, and the logic takes 0.259 uW after calibration (flow bench). Icarus reads the cell from the kit's functional models. The channel bench's waveforms with cal_sar in d_cosim are byte-identical to those before the gate.

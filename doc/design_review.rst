@@ -311,3 +311,37 @@ The drawn core was reviewed on revision 9dab3b7, with CI on a clean clone, the n
      - The terms ahead of the SH1 sample are bracketed between HOLD's and X's spectra and the row takes the high end, the follower is read with HOLD floating, the leakage term is q I T / C^2, OUT's level and the conversion gain come from a transient of a dark frame, and the comment says that CN and CP still carry the chain's noise. CN and CP were not quieted.
      - noise bench: read_low_mv and read_mv, each term, conversion_uv_per_e
      - fixed: the estimate is 0.482 to 0.510, 0.440 to 0.467 and 0.532 to 0.559 mV at tt, slow_cold and fast_hot at 85 C, 110, 120 and 99 e- at the high end (noise bench, CI run, extracted pixel), and at most 0.556 mV at the crossings. The stretch row (0.6 mV) holds at the high end. The column gain rose with the shield round IN, so the figures in mV rose and those in electrons fell (design notes)
+
+Review of the clock gate of cal_sar
+-----------------------------------
+
+The stock flow put cal_sar's power at tt after calibration at 10.41 uW (flow bench on f73ccbc), 5.65 uW in its 14 registers and 4.76 uW in their clock tree, all of it clocking registers that no longer change. With the 107.27 uW of the channel bench, in which the logic's own power is not simulated, the channel took 117.7 uW against 110 uW. Change C1 stops the registers' clock after CAL_DONE: a latch, transparent while CLK is low, holds the inverse of CAL_DONE, and an AND gate passes CLK while it is high. rst_n clears CAL_DONE asynchronously, so the gate opens again in the next low half period. It was reviewed before it was built, by reading the specification, the plan and the amendment and working cases on scratch clones: a side-by-side Icarus run of the gated and ungated RTL through power-up with unknown inputs, reset release, CAL_DONE, resets during the search in either clock half, rst_n falling with the gate closed and a second power-up (156 gated edges, no runt, late or missing edge, no output differing from the ungated RTL); the flow bench with timing reports through the latch and the AND at both corners; the channel bench at tt, whose waveform file was byte-identical to the ungated RTL's; the offset bench at tt with its 12 seeds (every row met, the same codes); and the logic bench against two faulty copies of the gate. It ran no gate-level simulation with delays, no channel or offset bench at the other corners and no whole sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 30 25 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - C1-1
+     - blocks a row
+     - With the latch and the AND written in the RTL, the tree builder balanced the latch against the registers behind the AND and put seven clock buffers ahead of the gate, which toggle at every clock. The flow bench read 7.41 uW after calibration (0.95 to 1.07 uW in each buffer), so the channel would still take 114.7 uW.
+     - cal_sar instantiates the kit's integrated clock gate, sky130_fd_sc_hd__dlclkp_1, with GATE at the inverse of CAL_DONE. Icarus takes the cell from the kit's own functional models, read as libraries.
+     - flow bench, power_uw; channel bench, row power
+     - fixed: the flow bench reads 0.259 uW after calibration with no buffer ahead of the gate, 0 route violations, setup slack 2.368 ns at slow and hold slack 0.244 ns at fast with the 5 % derate (flow bench, ``signoff sim signoff/teapix.toml flow`` on the revision that adds the gate, routed with extracted parasitics). The channel bench reads 107.27 uW at tt with its waveform file byte-identical to that of the CI run on 6c15fdb, so the channel takes 107.53 uW with its logic
+   * - C1-2
+     - degrades a check
+     - Holding the gate's enable low by case analysis to take the power after calibration crashes OpenROAD in its power analysis (signal 11), and on the net it stops with an error, so the flow bench would fail.
+     - The power session takes no case analysis. With the data inputs still, the enable is still, and the gated registers and their tree read no activity.
+     - flow bench
+     - fixed: the flow bench's power session is unchanged and reads 0.259 uW (flow bench, as in C1-1)
+   * - C1-3
+     - degrades coverage
+     - Neither the logic bench nor the reset test could see the gate, since cal_sar already holds its outputs after CAL_DONE: a copy with the enable stuck high and a copy with the latch always transparent both passed 1571 checks with no failure.
+     - The logic bench counts the gated clock's rising edges: every CLK edge of the search must pass and none after CAL_DONE until rst_n falls. The planted fault cal_sar_gate_on_reset takes the enable from rst_n, so that the gate never closes.
+     - logic bench, row logic_bench; [[fault]] cal_sar_gate_on_reset
+     - fixed: 1641 checks, 0 failures, 0 unknown outputs (logic bench, ``signoff sim signoff/teapix.toml logic``); the planted copy gives 35 failures (bench/logic.py on a patched copy). The always-transparent latch cannot be written with the kit's cell

@@ -17,13 +17,25 @@ module cal_sar #(
     logic [2:0] wait_count;
     logic [2:0] bit_index;
 
+    // CLOCK GATE
+    // Every register holds still once the code is found, so the kit's integrated clock gate stops
+    // their clock from the low half period after CAL_DONE rises. rst_n clears CAL_DONE and opens it
+    // again. A latch and an AND gate of their own would leave the tree builder balancing the latch
+    // against the registers, with buffers ahead of the gate that keep toggling.
+    logic search_clk;
+    logic search_enable;
+
+    assign search_enable = !cal_done;
+
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (.CLK(clk), .GATE(search_enable), .GCLK(search_clk));
+
     // The comparator's bias rises with the supply and settles a few clocks after
     // it, so the search waits WAIT_CLOCKS clocks after reset before its first
     // decision. A set bit is kept while DOUT stays high, because a higher code
     // moves the comparator towards DOUT low. The rounding unit adds half an LSB
     // towards DOUT high during the search, so the kept code rounds instead of
     // truncating.
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge search_clk or negedge rst_n) begin
         if (!rst_n) begin
             trim       <= 6'b100000;
             round      <= 1'b1;
