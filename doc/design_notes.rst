@@ -342,3 +342,14 @@ Logic's clock after calibration
 -------------------------------
 
 The stock flow put cal_sar's power at tt after calibration at 10.41 uW, almost all of it the 14 registers' clock pins and their tree, which the channel's 107.27 uW did not hold because d_cosim does not simulate the logic's power. Together that is 117.7 uW against 110 uW. A latch and an AND gate written in the RTL stopped the registers' clock after CAL_DONE, but the tree builder then balanced the latch against the registers and put seven clock buffers ahead of the gate, and the logic still took 7.41 uW. cal_sar now instantiates the kit's integrated clock gate (sky130_fd_sc_hd__dlclkp_1), which the tree builder takes as a gate, and the logic takes 0.259 uW after calibration (flow bench). Icarus reads the cell from the kit's functional models. The channel bench's waveforms with cal_sar in d_cosim are byte-identical to those before the gate.
+
+What the drawn core left open
+-----------------------------
+
+After the core was drawn, every locked row had a bench and was met except the six of the model, the logic and the flow, so no row of the drawn blocks was attempted again. Three margins stay open, none of them a row:
+
+- The column's top margin at the crossing ff_hot_1v7 is 48.5 mV against the 50 mV that the design review asks (F4). The pair keeps 482 mV of saturation there. A larger Catt would restore it at some cost in electrons, and it would change the drawn pixel, so it is not made here.
+- The stretch row on the pre-trim offset sigma reads 7.05 mV on the CI run's 12 seeds at tt, and 4.92, 4.86 and 5.01 mV over 40 seeds at tt, slow_cold and fast_hot. It gates nothing.
+- CN and CP still carry the CTIA bias chain's noise, about 4 % of the read noise. Quieting them changes the CTIA's topology.
+
+The power row was met on the channel bench, but it leaves out the logic, which the stock flow put at 10.41 uW after calibration. That is now fixed by the clock gate (see above).
