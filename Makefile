@@ -122,7 +122,7 @@ plots: rtl layout
 		$(PYTHON_EXE) layout/plot.py build/layout/$$1.gds doc/$$2_layout.png --width $$3 || exit 1; \
 	done
 	signoff sim signoff/teapix.toml flow --out build/signoff/plots-flow
-	$(PYTHON_EXE) layout/plot.py build/signoff/plots-flow/spec/flow/tt/orfs/results/sky130hd/cal_sar/base/6_final.gds doc/cal_sar_layout.png --width 600
+	$(PYTHON_EXE) layout/plot.py build/signoff/plots-flow/spec/flow/tt/orfs/results/sky130hd/cal_sar/base/6_final.gds doc/cal_sar_layout.png --width 600 --no-labels
 
 clean:
 	rm -rf build

@@ -13,6 +13,7 @@ def main():
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--width", type=int, default=900)
+    parser.add_argument("--no-labels", action="store_true", help="hide the pin labels, as for a routed standard-cell block")
     options = parser.parse_args()
     if not os.path.isfile(options.gds):
         sys.exit(f"{options.gds} is missing")
@@ -25,6 +26,8 @@ def main():
         layer.visible = f"{layer.source_layer}/{layer.source_datatype}" in SHOWN
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
+    if options.no_labels:
+        view.set_config("text-visible", "false")
     view.zoom_fit()
     box = view.active_cellview().layout().top_cell().dbbox()
     height = max(1, round(options.width * box.height() / box.width()))

@@ -15,7 +15,7 @@ teapix is one readout channel of a short-wave infrared focal plane on SKY130 (sk
 
 ## Results
 
-Every block is drawn in Magic: the pixel, the column source, the comparator core (preamp with its CAL switch, and the latch), the trim array and the logic interface (a row of the kit's cells). Every bench but the CTIA and buffer loop probes simulates their extracted netlists (capacitance only), and signoff's table names them. Every figure below is the worst over the locked corners (tt, slow_cold, fast_hot). The rows are from the `signoff run` that `.ci/run` made on a clean clone of d9accfa (green, 19 min 36 s on 8 cores). The runs on clean clones of 55e47dc and 6c15fdb, whose only changes are the shared layout helpers with the same GDS, printed the same figures (green, 21 min 3 s and 17 min 53 s). The 40-seed figures are from `make offset-seeds` on the same circuits (doc/offset_seeds.rst), whose seeds 1 to 12 are the seeds of the mismatch rows. The noise figure is an estimate from .noise plus the sampled kT/C terms, not a transient measurement, and it is the high end of a bracket on how the buffer filters the first sample. The real-number model does not exist yet.
+The datasheet, doc/datasheet.rst, gives every figure of the specification with its limit, corner, source and run, the ports and the timing, and the plots. Every block is drawn in Magic: the pixel, the column source, the comparator core (preamp with its CAL switch, and the latch), the trim array and the logic interface (a row of the kit's cells). Every bench but the CTIA and buffer loop probes simulates their extracted netlists (capacitance only), and signoff's table names them. Every figure below is the worst over the locked corners (tt, slow_cold, fast_hot). The rows of the circuits are from the `signoff run` that `.ci/run` made on a clean clone of 6c15fdb (green, 17 min 53 s on 8 cores), whose analog circuits and benches are those of this revision (with the clock gate added to cal_sar since, the channel bench's waveforms at tt are byte-identical to that run's), and the rows of the model, the logic bench, the reset test and the flow are from `signoff sim` runs of their benches on 2025d05. The 40-seed figures are from `make offset-seeds` on the same circuits (doc/offset_seeds.rst), whose seeds 1 to 12 are the seeds of the mismatch rows. The noise figure is an estimate from .noise plus the sampled kT/C terms, not a transient measurement, and it is the high end of a bracket on how the buffer filters the first sample.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
@@ -28,17 +28,20 @@ Every block is drawn in Magic: the pixel, the column source, the comparator core
 | frame after a different frame against a like one (the project's own row) | at most 0.5 mV | 0.23 mV | tt | met (extracted) |
 | offset after calibration, reset and full-scale levels | at most 1.5 mV | 0.31 mV | slow_cold | met (extracted) |
 | the same, 12 mismatch seeds at tt | at most 1.5 mV | 0.51 mV | tt, seed 4 | met (extracted) |
-| the same, 12 seeds at fast_hot (the project's own row) | at most 1.5 mV | 1.02 mV | fast_hot, seed 7 | met (extracted); 1.23 mV over 40 seeds |
+| the same, 12 seeds at fast_hot (the project's own row) | at most 1.5 mV | 1.02 mV | fast_hot, seed 7 | met (extracted); 1.23 mV over 40 seeds, 1.25 mV over 1,000 model columns |
 | the same, 12 seeds at slow_cold (the project's own row) | at most 1.5 mV | 0.55 mV | slow_cold, seed 9 | met (extracted) |
 | stretch: pre-trim offset sigma, 12 seeds at tt | at most 5 mV | 7.05 mV | tt | missed (stretch, gates nothing); 4.92 mV over the 40 seeds at tt |
 | trim span from mid-code | at least 25 mV | 34.7 mV | slow_cold | met (extracted); 30.0 mV at its worst point, ff, 1.7 V, -40 C, and at least 25.74 mV over the 40-seed runs there |
 | calibration time from power-up | at most 16 clocks | 14.02 clocks | every corner | met (extracted, with cal_sar) |
 | whole channel works, tt and every corner | 1 | 1 | every corner | met (extracted, with cal_sar) |
-| power per channel at tt after calibration | at most 110 uW | 107.3 uW | tt | met (extracted; the logic's own power is not simulated in d_cosim) |
+| power per channel at tt after calibration | at most 110 uW | 107.3 uW | tt | met (extracted; cal_sar's own power, not simulated in d_cosim, is 0.26 uW from the stock flow, so the channel takes 107.5 uW) |
 | preamp gain at the reset level (the project's own row) | at least 4 | 5.52 | fast_hot | met (extracted); over 40 seeds a corner within 0.947 to 1.077 of nominal |
 | preamp settling before a decision (the project's own row) | 0 wrong | 0 | every corner | met (extracted); 0 wrong on every one of the 40 seeds a corner |
-| model against transistors | at most 4 mV | none | | not built yet, on the pending list |
-| logic bench, reset test, routing and slack | 0 failures, 0 unknowns, 0 violations, slack at least 0 | none | | not built yet, on the pending list |
+| real-number model against transistors on the CDS output | at most 4 mV | 0.26 mV | tt | met (model against the extracted pixel and column); 1.13 and 0.25 mV at slow_cold and fast_hot (doc/model_records.rst) |
+| cal_sar's self-checking bench, around the comparator model | 0 failures | 0 of 1641 checks | RTL | met (Icarus) |
+| cal_sar's reset test | 0 unknown outputs | 0 | RTL | met (Icarus) |
+| cal_sar through the stock flow: violations after routing | 0 | 0 | sky130hd | met |
+| setup and hold slack, slow and fast with a 5 % derate | at least 0 ns | 2.37 ns and 0.24 ns | slow (setup), fast (hold) | met (routed, extracted parasitics) |
 
 The stretch row's pre-trim sigma depends on which parts seeds 1 to 12 draw, and every change in a netlist's device order draws other parts. Drawing the column source and the interface moved it from 3.84 to 7.05 mV with no change to the comparator, while the 40 seeds at each corner give 4.86 to 5.01 mV (5.01 mV at fast_hot).
 
