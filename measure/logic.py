@@ -13,25 +13,23 @@ def count(log, name):
     return int(found[0])
 
 
+def listed_count(log, name, marker, runs):
+    """The count printed as 'name = N', which must agree with the lines that start with marker, in
+    a log where the count runs is not zero."""
+    if count(log, runs) == 0:
+        raise MeasureError(f"the log counts no {runs}")
+    found = count(log, name)
+    listed = len(re.findall(rf"(?m)^{marker} ", log))
+    if listed != found:
+        raise MeasureError(f"the log counts {found} {name} but lists {listed}")
+    return found
+
+
 def bench_failures(log):
-    """Failures of the self-checking bench. The count must agree with the FAIL lines listed, and at
-    least one check must have run."""
-    if count(log, "checks") == 0:
-        raise MeasureError("the bench ran no check")
-    failures = count(log, "failures")
-    listed = len(re.findall(r"(?m)^FAIL ", log))
-    if listed != failures:
-        raise MeasureError(f"the bench counts {failures} failures but lists {listed}")
-    return failures
+    """Failures of the self-checking bench, each listed on a FAIL line, after at least one check."""
+    return listed_count(log, "failures", "FAIL", "checks")
 
 
 def unknown_outputs(log):
-    """Outputs seen unknown by the reset test. The count must agree with the UNKNOWN lines listed, and
-    at least one sample must have been taken."""
-    if count(log, "samples") == 0:
-        raise MeasureError("the reset test took no sample")
-    unknown = count(log, "unknown_outputs")
-    listed = len(re.findall(r"(?m)^UNKNOWN ", log))
-    if listed != unknown:
-        raise MeasureError(f"the reset test counts {unknown} unknown outputs but lists {listed}")
-    return unknown
+    """Outputs seen unknown by the reset test, each listed on an UNKNOWN line, after at least one sample."""
+    return listed_count(log, "unknown_outputs", "UNKNOWN", "samples")
