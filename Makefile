@@ -60,12 +60,18 @@ offset-seeds: rtl layout
 		crossings/teapix_crossings.toml:$(SPAN_WORST)=build/signoff/seeds-$(SPAN_WORST)
 
 # OFFSET SPREAD
-# Model columns at each locked corner, their mismatch drawn from the seed runs that offset-seeds leaves
+# Model columns at each locked corner, their mismatch drawn from the 40-seed runs of the offset bench
 # in build/signoff, each calibrated by cal_sar in Icarus, and the recorded table and histograms.
 SPREAD_COLUMNS := 1000
 SPREAD_DRAW_SEED := 2027
 
-offset-spread:
+# On a fresh clone the seed runs are made first, one corner at a time, and an existing run is reused.
+SEED_RUNS := $(foreach corner,$(SEED_CORNERS),build/signoff/seeds-$(corner)/spec/values.csv)
+
+build/signoff/seeds-%/spec/values.csv: | rtl layout
+	signoff sim signoff/teapix.toml offset --samples $(SEEDS) --corner $* --out build/signoff/seeds-$* -j $(JOBS)
+
+offset-spread: $(SEED_RUNS)
 	$(PYTHON) bench/offset_spread.py --seeds $(SEEDS) --columns $(SPREAD_COLUMNS) --draw-seed $(SPREAD_DRAW_SEED) \
 		--work build/offset_spread --output doc/offset_spread.rst --plot doc/offset_spread.png \
 		$(foreach corner,$(SEED_CORNERS),$(corner)=build/signoff/seeds-$(corner))

@@ -269,14 +269,14 @@ Each row is the worst over the locked corners, and its limit is the specificatio
      -
      -
      - the stock flow's routed netlist, OpenSTA at tt
-     - sim
+     - CI
    * - Model against transistors on the CDS output, worst of 10 points (mV)
      - at most 4, at tt
      - 0.260
      - 1.125
      - 0.247
      - model against the extracted pixel and column
-     - sim (tt), records
+     - CI (tt), records
    * - Frame after a different frame against one after a like frame (mV)
      - at most 0.5 (the project's own)
      - 0.233
@@ -313,32 +313,31 @@ The logic rows hold at one point, because no process corner bears on RTL, and th
      - 0
      - 0 of 1641 checks
      - RTL in Icarus
-     - sim
+     - CI
    * - Outputs still unknown after reset
      - 0
      - 0
      - RTL in Icarus
-     - sim
+     - CI
    * - Violations after detailed routing
      - 0
      - 0
      - stock OpenROAD flow, sky130hd
-     - sim
+     - CI
    * - Worst setup slack, slow and fast corners with a 5 % derate (ns)
      - at least 0
      - 2.368 (slow)
      - routed, extracted parasitics
-     - sim
+     - CI
    * - Worst hold slack, slow and fast corners with a 5 % derate (ns)
      - at least 0
      - 0.244 (fast)
      - routed, extracted parasitics
-     - sim
+     - CI
 
 The runs:
 
-- CI: the `signoff run` of every configuration that ``bash .ci/run`` made on a clean clone of 6c15fdb, with an empty HOME (green, 17 min 53 s). Its analog circuits and benches are those of this revision, and the channel bench's waveforms at tt with the clock-gated cal_sar of this revision are byte-identical to that run's.
-- sim: ``signoff sim signoff/teapix.toml BENCH`` of the model bench at tt and of the logic and flow benches on 2025d05, the revision that adds the clock gate.
+- CI: the `signoff run` of every configuration that ``bash .ci/run`` made on a clean clone of 1d0c8d7, with an empty HOME (green, 16 min 7 s, every configuration SIGNOFF PASS).
 - seeds: ``make offset-seeds`` on d9accfa (doc/offset_seeds.rst), whose circuits are those of this revision.
 - spread: ``make offset-spread`` (doc/offset_spread.rst), from the runs of ``make offset-seeds``.
 - records: ``make model-records`` (doc/model_records.rst).

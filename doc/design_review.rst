@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification and the locked rows before design work, by reading only. Each finding below gave a change to the plan, and each change has a bench figure that shows it. A second review of the plan added case S1. Status is what the benches of this revision show, and names the run. The review of the first cut (F1 to F6), the review of the changes made for it (A1 and A2), the review of the later change to the trim array (A3), the review of the change to the preamp's load (A4) and the review of the drawn core (G1 to G8) follow.
+The plan was reviewed against the specification and the locked rows before design work, by reading only. Each finding below gave a change to the plan, and each change has a bench figure that shows it. A second review of the plan added case S1. Status is what the benches of this revision show, and names the run. The review of the first cut (F1 to F6), the review of the changes made for it (A1 and A2), the review of the later change to the trim array (A3), the review of the change to the preamp's load (A4), the review of the drawn core (G1 to G8) and the review of the clock gate of cal_sar (C1) follow.
 
 .. list-table::
    :header-rows: 1
@@ -332,16 +332,16 @@ The stock flow put cal_sar's power at tt after calibration at 10.41 uW (flow ben
      - With the latch and the AND written in the RTL, the tree builder balanced the latch against the registers behind the AND and put seven clock buffers ahead of the gate, which toggle at every clock. The flow bench read 7.41 uW after calibration (0.95 to 1.07 uW in each buffer), so the channel would still take 114.7 uW.
      - cal_sar instantiates the kit's integrated clock gate, sky130_fd_sc_hd__dlclkp_1, with GATE at the inverse of CAL_DONE. Icarus takes the cell from the kit's own functional models, read as libraries.
      - flow bench, power_uw; channel bench, row power
-     - fixed: the flow bench reads 0.259 uW after calibration with no buffer ahead of the gate, 0 route violations, setup slack 2.368 ns at slow and hold slack 0.244 ns at fast with the 5 % derate (flow bench, ``signoff sim signoff/teapix.toml flow`` on the revision that adds the gate, routed with extracted parasitics). The channel bench reads 107.27 uW at tt with its waveform file byte-identical to that of the CI run on 6c15fdb, so the channel takes 107.53 uW with its logic
+     - fixed: the flow bench reads 0.259 uW after calibration with no buffer ahead of the gate, 0 route violations, setup slack 2.368 ns at slow and hold slack 0.244 ns at fast with the 5 % derate (flow bench, routed with extracted parasitics, in the CI run on a clean clone of 1d0c8d7 and in ``signoff sim signoff/teapix.toml flow`` on 2025d05). The channel bench reads 107.27 uW at tt with its waveform file byte-identical to that of the CI run on 6c15fdb (``signoff sim`` on 2025d05), so the channel takes 107.53 uW with its logic
    * - C1-2
      - degrades a check
      - Holding the gate's enable low by case analysis to take the power after calibration crashes OpenROAD in its power analysis (signal 11), and on the net it stops with an error, so the flow bench would fail.
      - The power session takes no case analysis. With the data inputs still, the enable is still, and the gated registers and their tree read no activity.
      - flow bench
-     - fixed: the flow bench's power session is unchanged and reads 0.259 uW (flow bench, as in C1-1)
+     - fixed: the flow bench's power session is unchanged and reads 0.259 uW (flow bench in the CI run on a clean clone of 1d0c8d7)
    * - C1-3
      - degrades coverage
      - Neither the logic bench nor the reset test could see the gate, since cal_sar already holds its outputs after CAL_DONE: a copy with the enable stuck high and a copy with the latch always transparent both passed 1571 checks with no failure.
      - The logic bench counts the gated clock's rising edges: every CLK edge of the search must pass and none after CAL_DONE until rst_n falls. The planted fault cal_sar_gate_on_reset takes the enable from rst_n, so that the gate never closes.
      - logic bench, row logic_bench; [[fault]] cal_sar_gate_on_reset
-     - fixed: 1641 checks, 0 failures, 0 unknown outputs (logic bench, ``signoff sim signoff/teapix.toml logic``); the planted copy gives 35 failures (bench/logic.py on a patched copy). The always-transparent latch cannot be written with the kit's cell
+     - fixed: 1641 checks, 0 failures, 0 unknown outputs (logic bench, rows logic_bench and logic_reset in the CI run on a clean clone of 1d0c8d7); the planted fault is caught there with 35 failures. The always-transparent latch cannot be written with the kit's cell

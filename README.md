@@ -15,7 +15,7 @@ teapix is one readout channel of a short-wave infrared focal plane on SKY130 (sk
 
 ## Results
 
-The datasheet, doc/datasheet.rst, gives every figure of the specification with its limit, corner, source and run, the ports and the timing, and the plots. Every block is drawn in Magic: the pixel, the column source, the comparator core (preamp with its CAL switch, and the latch), the trim array and the logic interface (a row of the kit's cells). Every bench but the CTIA and buffer loop probes simulates their extracted netlists (capacitance only), and signoff's table names them. Every figure below is the worst over the locked corners (tt, slow_cold, fast_hot). The rows of the circuits are from the `signoff run` that `.ci/run` made on a clean clone of 6c15fdb (green, 17 min 53 s on 8 cores), whose analog circuits and benches are those of this revision (with the clock gate added to cal_sar since, the channel bench's waveforms at tt are byte-identical to that run's), and the rows of the model, the logic bench, the reset test and the flow are from `signoff sim` runs of their benches on 2025d05. The 40-seed figures are from `make offset-seeds` on the same circuits (doc/offset_seeds.rst), whose seeds 1 to 12 are the seeds of the mismatch rows. The noise figure is an estimate from .noise plus the sampled kT/C terms, not a transient measurement, and it is the high end of a bracket on how the buffer filters the first sample.
+The datasheet, doc/datasheet.rst, gives every figure of the specification with its limit, corner, source and run, the ports and the timing, and the plots. Every block is drawn in Magic: the pixel, the column source, the comparator core (preamp with its CAL switch, and the latch), the trim array and the logic interface (a row of the kit's cells). Every bench but the CTIA and buffer loop probes simulates their extracted netlists (capacitance only), and signoff's table names them. Every figure below is the worst over the locked corners (tt, slow_cold, fast_hot). The rows are from the `signoff run` that `.ci/run` made on a clean clone of 1d0c8d7 (green, 16 min 7 s on 8 cores, every configuration SIGNOFF PASS and the four planted faults of the channel's configuration caught). The 40-seed figures are from `make offset-seeds` on the same circuits (doc/offset_seeds.rst), whose seeds 1 to 12 are the seeds of the mismatch rows. The noise figure is an estimate from .noise plus the sampled kT/C terms, not a transient measurement, and it is the high end of a bracket on how the buffer filters the first sample.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
@@ -73,14 +73,14 @@ make layout         # the drawn blocks, as GDS under build/layout/
 make test           # the measurement tests, then signoff run on every configuration in signoff/
 make crossings      # every block's shortest bench at the five crossings, outside CI
 make offset-seeds   # 40 mismatch seeds of the offset bench at each locked corner and the span's worst point, outside CI
-make offset-spread  # 1,000 model columns a corner with cal_sar, drawn from the offset-seeds runs; writes doc/offset_spread.rst
+make offset-spread  # 1,000 model columns a corner with cal_sar, drawn from the 40-seed offset runs; writes doc/offset_spread.rst
 make model-records  # the model bench at each locked corner and the model's fine linearity sweep; writes doc/model_records.rst
 make plots          # the noise terms, the trim transfer and the layouts as PNGs under doc/
 ```
 
-`make offset-spread` reads the run folders that `make offset-seeds` leaves under build/signoff, and stops with a message when they are missing.
+`make offset-spread` reads the 40-seed runs that `make offset-seeds` leaves under build/signoff, and on a fresh clone makes them first, which takes about an hour on 8 cores with JOBS=8.
 
-`make test` runs the Python tests and `signoff run` on each configuration in signoff/, then prints signoff/pending, the list of rows and parts that are not met or not built yet. The last line of each `signoff run` is its verdict, and only SIGNOFF PASS is signed off. This revision ends SIGNOFF OPEN, because the rows on the pending list are still open. `bash .ci/run` installs the Python packages and runs the same in CI.
+`make test` runs the Python tests and `signoff run` on each configuration in signoff/, then prints signoff/pending, the list of rows and parts that are not met or not built yet. The last line of each `signoff run` is its verdict, and only SIGNOFF PASS is signed off. Every configuration of this revision ends SIGNOFF PASS, and the pending list holds only a fault of signoff itself, marked 'tool:', that no bench of this revision meets. `bash .ci/run` checks for the tools, installs the Python packages and runs the same in CI.
 
 ## Tools
 
