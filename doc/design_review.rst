@@ -315,7 +315,7 @@ The drawn core was reviewed on revision 9dab3b7, with CI on a clean clone, the n
 Review of the clock gate of cal_sar
 -----------------------------------
 
-The stock flow put cal_sar's power at tt after calibration at 10.41 uW (flow bench on f73ccbc), 5.65 uW in its 14 registers and 4.76 uW in their clock tree, all of it clocking registers that no longer change. With the 107.27 uW of the channel bench, in which the logic's own power is not simulated, the channel took 117.7 uW against 110 uW. Change C1 stops the registers' clock after CAL_DONE: a latch, transparent while CLK is low, holds the inverse of CAL_DONE, and an AND gate passes CLK while it is high. rst_n clears CAL_DONE asynchronously, so the gate opens again in the next low half period. It was reviewed before it was built, by reading the specification, the plan and the amendment and working cases on scratch clones: a side-by-side Icarus run of the gated and ungated RTL through power-up with unknown inputs, reset release, CAL_DONE, resets during the search in either clock half, rst_n falling with the gate closed and a second power-up (156 gated edges, no runt, late or missing edge, no output differing from the ungated RTL); the flow bench with timing reports through the latch and the AND at both corners; the channel bench at tt, whose waveform file was byte-identical to the ungated RTL's; the offset bench at tt with its 12 seeds (every row met, the same codes); and the logic bench against two faulty copies of the gate. It ran no gate-level simulation with delays, no channel or offset bench at the other corners and no whole sign-off run.
+The stock flow put cal_sar's power at tt after calibration at 10.41 uW (flow bench on f73ccbc), 5.65 uW in its 14 registers and 4.76 uW in their clock tree, all of it clocking registers that no longer change. With the 107.27 uW of the channel bench, in which the logic's own power is not simulated, the channel took 117.7 uW against 110 uW. Change C1 stops the registers' clock after CAL_DONE: a latch, transparent while CLK is low, holds the inverse of CAL_DONE, and an AND gate passes CLK while it is high. rst_n clears CAL_DONE asynchronously, so the gate opens again in the next low half period. It was reviewed before it was built, by reading the specification, the plan and the amendment and working cases on scratch clones: a side-by-side Icarus run of the gated and ungated RTL through power-up with unknown inputs, reset release, CAL_DONE, resets during the search in either clock half, rst_n falling with the gate closed and a second power-up (156 gated edges, no runt, late or missing edge, no output differing from the ungated RTL); the flow bench with timing reports through the latch and the AND at both corners; the channel bench at tt, whose waveform file was byte-identical to the ungated RTL's; the offset bench at tt with its 12 seeds (every row met, code 31 as in the channel bench, with no run of the ungated RTL on the same revision to compare); and the logic bench against two faulty copies of the gate. It ran no gate-level simulation with delays, no channel or offset bench at the other corners and no whole sign-off run.
 
 .. list-table::
    :header-rows: 1
