@@ -51,8 +51,8 @@ def read_rows(folder, corner):
     return residuals, netlists
 
 
-def read_run(folder):
-    """The figures that one offset run printed, or the reason it gave none."""
+def read_run(folder, names=FIGURES):
+    """The figures of names that one offset run printed, or the reason it gave none."""
     log = Path(folder) / "command.log"
     if not log.is_file():
         raise SeedError(f"{log} is missing")
@@ -62,14 +62,14 @@ def read_run(folder):
         if line.startswith("offset bench failed:"):
             failure = line.removeprefix("offset bench failed:").strip()
         found = FIGURE_LINE.match(line)
-        if found and found["name"] in FIGURES:
+        if found and found["name"] in names:
             figures[found["name"]] = _number(found["value"], f"{log}: {found['name']}")
     if failure is not None:
         return None, failure
-    missing = [name for name in FIGURES if name not in figures]
+    missing = [name for name in names if name not in figures]
     if missing:
         raise SeedError(f"{log} gives no {', '.join(missing)} and no failure")
-    if figures["code"] != int(figures["code"]) or not 0 <= figures["code"] <= 63:
+    if "code" in figures and (figures["code"] != int(figures["code"]) or not 0 <= figures["code"] <= 63):
         raise SeedError(f"{log}: code {figures['code']} is no trim code")
     return figures, None
 

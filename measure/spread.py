@@ -5,13 +5,13 @@ from pathlib import Path
 import numpy as np
 
 from measure.runlog import NUMBER
+from measure.seeds import SeedError, read_run
 
 LIMIT_MV = 1.5
 SEED_FIGURES = ("code", "pretrim_mv", "span_low_mv", "span_high_mv", "lsb_mv", "residual_reset_mv",
                 "residual_fs_mv", "col_reset_v", "col_fs_v")
 # The per-column parameters drawn together, so that their correlations over the seeds are kept.
 DRAWN = ("pretrim_v", "slope", "span_low_v", "span_high_v")
-FIGURE_LINE = re.compile(rf"^(?P<name>[a-z_0-9]+) = (?P<value>{NUMBER}|\S+)\s*$")
 COLUMN_LINE = re.compile(rf"^column (?P<index>\d+) code (?P<code>\d+) done (?P<done>\d+) round (?P<round>[01xz]) "
                          rf"cal (?P<cal>[01xz]) residual_reset (?P<reset>{NUMBER}) residual_fs (?P<full>{NUMBER})\s*$")
 COLUMN_FAILED = re.compile(r"^column (?P<index>\d+) failed: (?P<reason>.+)$")
@@ -24,26 +24,10 @@ class SpreadError(Exception):
 # SEED RUNS
 def read_seed(folder):
     """The figures that one offset run printed, or the reason it gave none."""
-    log = Path(folder) / "command.log"
-    if not log.is_file():
-        raise SpreadError(f"{log} is missing")
-    figures = {}
-    for line in log.read_text(errors="replace").splitlines():
-        if line.startswith("offset bench failed:"):
-            return None, line.removeprefix("offset bench failed:").strip()
-        found = FIGURE_LINE.match(line)
-        if found and found["name"] in SEED_FIGURES:
-            try:
-                value = float(found["value"])
-            except ValueError:
-                raise SpreadError(f"{log}: {found['name']} = {found['value']} is not a number") from None
-            if not math.isfinite(value):
-                raise SpreadError(f"{log}: {found['name']} is not finite")
-            figures[found["name"]] = value
-    missing = [name for name in SEED_FIGURES if name not in figures]
-    if missing:
-        raise SpreadError(f"{log} gives no {', '.join(missing)} and no failure")
-    return figures, None
+    try:
+        return read_run(folder, SEED_FIGURES)
+    except SeedError as error:
+        raise SpreadError(str(error)) from None
 
 
 def read_corner(folder, corner, seeds):
