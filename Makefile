@@ -8,13 +8,11 @@ all: rtl
 
 rtl: build/cal_sar.vvp
 
-# cal_sar instantiates the kit's clock gate, which Icarus takes from the kit's own functional models,
-# read as libraries so that only the cells used are elaborated, and with no unit delay.
-KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
-
-build/cal_sar.vvp: rtl/cal_sar.sv
+# cal_sar's sources and options, with the kit's models of its clock gate, come from measure/rtl.py,
+# which the benches that compile it also use.
+build/cal_sar.vvp: rtl/cal_sar.sv measure/rtl.py
 	mkdir -p build
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -o $@ $< -l $(KIT_VERILOG)/primitives.v -l $(KIT_VERILOG)/sky130_fd_sc_hd.v
+	sources="$$($(PYTHON) -m measure.rtl)" && iverilog -g2012 -o $@ $$sources
 
 # LAYOUT
 # Each script under layout/ but helpers.tcl draws one block and writes BLOCK.gds in the folder that

@@ -21,3 +21,10 @@ def cal_sar_sources():
     if missing:
         raise MeasureError(f"the kit's Verilog models are missing: {', '.join(missing)}")
     return [*DEFINES, str(ROOT / "rtl/cal_sar.sv"), *(option for path in files for option in ("-l", str(path)))]
+
+
+if __name__ == "__main__":
+    try:
+        print(" ".join(cal_sar_sources()))
+    except MeasureError as error:
+        raise SystemExit(f"rtl: {error}")
