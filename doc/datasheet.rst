@@ -127,7 +127,7 @@ One frame, in 100 ns clocks from the start of reset:
    * - 32 on
      - the ramp runs and DOUT falls once, where the ramp passes the column
 
-C2 holds the frame while the next one integrates, so the readout may overlap integration until the next frame's SH2 closes at clock 22.
+C2 holds the frame while the next one integrates, so the readout may overlap integration until the next frame's SH2 closes at clock 22. The held column moves when the next frame's reset starts, most for a dark frame, and again while the next frame integrates, most for a bright frame, so a readout that overlaps the next frame reads a level a few mV from the held one.
 
 Performance
 -----------

@@ -187,7 +187,7 @@ Held level moved by the integrator on the drawn pixel
 
 With the drawn pixel, comparator core and trim array merged, the offset bench read a full-scale residual of -2.53 mV at tt and a full-scale preamp gain of 1.2 to 2.4, against 0.51 mV and 3.3 to 3.7 at the reset level. The column rose by 8 mV through the full-scale searches. The offset bench's frame left FB closed and RST low after SH2 opened, so the CTIA kept integrating and OUT, X and Y kept rising. The drawn pixel couples HOLD to Y by 2.7 fF, to X by 1.6 fF and to OUT by 0.8 fF (extracted pixel, ``signoff extract signoff/pixel.toml pixel``), against about 130 fF on HOLD, which moved the held level by about 6 mV/us at full-scale light. The offset bench now starts the next frame's reset at clock 28, as the channel bench does, and the full-scale residual is 0.49, 0.43 and 0.76 mV at tt, slow_cold and fast_hot with a full-scale gain of 3.3 to 3.7 (offset bench, extracted).
 
-The coupling itself is still in the layout. In the channel bench the next frame's reset moves the held column of a 3.0 nA frame by -5.4 mV at tt, -3.5 mV at slow_cold and -7.9 mV at fast_hot, after which it stays within 0.1 mV through the ramp (channel bench, extracted). The shift is proportional to the signal, so it is a gain error of about 4 % and leaves INL unchanged, but an integration that overlaps readout moves the held level while it is read. A ground shield between HOLD and the X, Y and OUT tracks is the fix for the next layout revision.
+The coupling itself is still in the layout. In the channel bench the next frame's reset moves the held column of a 3.0 nA frame by -5.4 mV at tt, -3.5 mV at slow_cold and -7.9 mV at fast_hot, after which it stays within 0.1 mV through the ramp (channel bench, extracted). An integration that overlaps readout moves the held level while it is read. A ground shield between HOLD and the X, Y and OUT tracks is the fix for the next layout revision.
 
 OUT's preset lost to the reset line's coupling on the drawn pixel
 -----------------------------------------------------------------
@@ -286,7 +286,7 @@ The shield also took about 2 fF of IN's coupling to OUT and P away from beside C
 Held column moved by the next reset
 -----------------------------------
 
-HOLD keeps 1.3 fF to Y, 0.67 fF to OUT and 0.36 fF to X, which all jump when the next frame's reset starts. The held column of a 3.0 nA frame moves by 2.7, 3.1 and 2.1 mV at tt, slow_cold and fast_hot from clock 27 to clock 32 (channel bench, held_move_mv), against 3.5 to 7.9 mV with the first drawing. The move is proportional to the frame's signal, so it acts as a gain error of about 1.6 % on a frame that is read after the next reset has started. No row judges it.
+HOLD keeps 1.3 fF to Y, 0.67 fF to OUT and 0.36 fF to X, which all jump when the next frame's reset starts. The held column of a 3.0 nA frame moves by 2.7, 3.1 and 2.1 mV at tt, slow_cold and fast_hot from clock 27 to clock 32 (channel bench, held_move_mv), against 3.5 to 7.9 mV with the first drawing. The move is not proportional to the frame's signal. It is largest for a dark frame and falls as the signal rises. While the next frame integrates, a dark frame's column returns to its held level and a bright frame's falls below it. A frame read while the next one starts is therefore off by an offset of a few mV as well as a gain error. The channel bench reads the 3.0 nA frame only, so it does not show how the move depends on the level. Dark and 4.5 nA frames were run on the whole extracted channel outside the benches, and none of their figures is recorded here. No row judges the move.
 
 Noise estimate's accounting
 ---------------------------

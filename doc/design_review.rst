@@ -274,7 +274,7 @@ The drawn core was reviewed on revision 9dab3b7, with CI on a clean clone, the n
      - HOLD coupled to X, Y and OUT by about 5 fF (the held column of a 3.0 nA frame moved 3.5 to 7.9 mV at the next reset), and RST to IN by 0.96 fF (OUT started about 150 mV above the schematic's start).
      - The same shielding pass: RST to IN 0.081 fF, HOLD to X, Y and OUT 0.36, 1.30 and 0.67 fF.
      - channel bench: held_move_mv; inl bench: out_start_mv
-     - improved, no row: the held column of a 3.0 nA frame moves 2.7, 3.1 and 2.1 mV at the next reset at tt, slow_cold and fast_hot (held_move_mv, CI run) and 1.4 to 3.8 mV at the crossings. OUT starts 96, 83 and 114 mV above VREF at the three corners (out_start_mv, CI run), against about 150 mV above the schematic's start before. The move of the held column is a gain error of about 1.6 % on a frame read after the next reset has started (design notes)
+     - improved, no row: the held column of a 3.0 nA frame moves 2.7, 3.1 and 2.1 mV at the next reset at tt, slow_cold and fast_hot (held_move_mv, CI run) and 1.4 to 3.8 mV at the crossings. OUT starts 96, 83 and 114 mV above VREF at the three corners (out_start_mv, CI run), against about 150 mV above the schematic's start before. The move is largest for a dark frame and is not proportional to the signal (design notes)
    * - G3
      - blocks a row at a point inside the specification
      - The span was 23.9 mV at a point inside the specification's ranges that the crossings did not cover, and 24.4 mV on one earlier seed at slow_cold.

@@ -47,7 +47,7 @@ The stretch row's pre-trim sigma depends on which parts seeds 1 to 12 draw, and 
 
 The drawn blocks pass DRC (KLayout and Magic) and LVS in their own configurations, each with one row on the block alone, in the same CI run. Their areas are reported, not gated: the pixel 1465.5 um2 (about 53 um x 27.6 um, against the 15 um x 15 um aim), the column source 187.9 um2, the comparator core 15425.8 um2, the trim array 4049.4 um2 and the interface 93.0 um2. The column source sinks 11.3 to 11.9 % less at a 0.10 V column than at 0.65 V (row column_droop, at most 15 %), and the interface's longest delay is 0.20 ns (row sar_io_delay, at most 1 ns). The crossings are recorded in doc/crossings.rst, where every row holds but the tt-only power row, and the column's margin to its window at ff, 85 C, 1.7 V is 48.5 mV against the 50 mV that the design review asks.
 
-IN, the integrator's virtual ground, runs on metal4 inside a VSS shield, and SH2 samples for four clocks with RSEL, so a dark frame after a full-scale frame reads within 0.23 mV of a dark frame after a dark one (memory bench), against 6 to 9 mV with the first drawing. C2 still holds one frame while the next integrates, so the readout may overlap integration until the next frame's SH2 closes at clock 22. HOLD still couples to the nodes that the next reset moves, so the held column of a 3.0 nA frame moves 2.1 to 3.1 mV when the next frame's reset starts (channel bench). Both are described in the design notes.
+IN, the integrator's virtual ground, runs on metal4 inside a VSS shield, and SH2 samples for four clocks with RSEL, so a dark frame after a full-scale frame reads within 0.23 mV of a dark frame after a dark one (memory bench), against 6 to 9 mV with the first drawing. C2 still holds one frame while the next integrates, so the readout may overlap integration until the next frame's SH2 closes at clock 22. HOLD still couples to the nodes that the next reset moves, so the held column of a 3.0 nA frame moves 2.1 to 3.1 mV when the next frame's reset starts (channel bench). A dark frame's column moves more, so the move is not proportional to the signal. Both are described in the design notes.
 
 The open items, with their reasons, are in signoff/pending, which CI prints. The design failures met on the way are in the design notes, and the reviews in the design review, both under doc/.
 
