@@ -286,7 +286,7 @@ The shield also took about 2 fF of IN's coupling to OUT and P away from beside C
 Held column moved by the next reset
 -----------------------------------
 
-HOLD keeps 1.3 fF to Y, 0.67 fF to OUT and 0.36 fF to X, which all jump when the next frame's reset starts. The held column of a 3.0 nA frame moves by 2.7, 3.1 and 2.1 mV at tt, slow_cold and fast_hot from clock 27 to clock 32 (channel bench, held_move_mv), against 3.5 to 7.9 mV with the first drawing. The move is not proportional to the frame's signal. It is largest for a dark frame and falls as the signal rises. While the next frame integrates, a dark frame's column returns to its held level and a bright frame's falls below it. A frame read while the next one starts is therefore off by an offset of a few mV as well as a gain error. The channel bench reads the 3.0 nA frame only, so it does not show how the move depends on the level. Dark and 4.5 nA frames were run on the whole extracted channel outside the benches, and none of their figures is recorded here. No row judges the move.
+HOLD keeps 1.3 fF to Y, 0.67 fF to OUT and 0.36 fF to X, which all jump when the next frame's reset starts. The held column of a 3.0 nA frame moves by 2.7, 3.1 and 2.1 mV at tt, slow_cold and fast_hot from clock 27 to clock 32 (channel bench, held_move_mv, extracted, CI run on a clean clone of 7005f59), against 3.5 to 7.9 mV with the first drawing. The move is not proportional to the frame's signal. It is largest for a dark frame and falls as the signal rises. While the next frame integrates, a dark frame's column returns to its held level and a bright frame's falls below it. A frame read while the next one starts is therefore off by an offset of a few mV as well as a gain error. The channel bench reads the 3.0 nA frame only, so it does not show how the move depends on the level. Dark and 4.5 nA frames were run on the whole extracted channel outside the benches, and none of their figures is recorded here. No row judges the move.
 
 Noise estimate's accounting
 ---------------------------
